@@ -1,0 +1,45 @@
+noise bench: track-mode output noise referred to the input, plus hold kT/C
+* ==============================================================================
+* noise.sp  Track-mode noise estimate of the whole macro
+* ==============================================================================
+
+.include $ROOT/netlist/cachet_track.spice
+.include $ROOT/benches/fixture.sp
+
+* mid codes, before trim
+.param ofs5=1 ofs4=0 ofs3=0 ofs2=0 ofs1=0 ofs0=0
+.param gain4=1 gain3=0 gain2=0 gain1=0 gain0=0
+
+* clock held in track
+.param clk_run=0 clk_track=1
+
+* differential AC input at the pins' level
+Vlevel level 0 DC 0 AC 1
+
+.control
+set num_threads=1
+* drive calibration: pin difference equal to v(level)
+alter vcal dc=0.05
+op
+let drive_scale = 0.05 / (v(inp) - v(inn))
+alterparam drive = $&drive_scale
+alter vcal dc=0
+reset
+
+op
+ac lin 1 1e6 1e6
+let gain_in = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
+let gain_hold = mag(v(xdut.hp) - v(xdut.hn)) / mag(v(inp) - v(inn))
+let gain_in_r = real(gain_in)
+let gain_hold_r = real(gain_hold)
+echo "gain_lf = $&gain_in_r"
+echo "gain_to_hold = $&gain_hold_r"
+let c_hold = 1e15 * @c.xdut.xth_core.xchp.c1[capacitance]
+echo "c_hold_ff = $&c_hold"
+noise v(outp, outn) Vlevel dec 20 1e6 1e10
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+.endc
+.end

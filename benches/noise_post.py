@@ -1,0 +1,40 @@
+# ==============================================================================
+# noise_post.py  Input-referred noise estimate with hold kT/C
+# ==============================================================================
+import os
+import re
+import sys
+
+from cachet_measure.checks import MeasureError
+from cachet_measure.noise import integrated_rms, ktc_input_rms, total_input_noise_uvrms
+from cachet_measure.wrdata import read_wrdata, require
+
+F_LOW, F_HIGH = 1e6, 10e9
+
+
+def printed(log, name):
+    """A figure that the deck echoed into run.log."""
+    found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"run.log holds {len(found)} lines for {name}, one expected")
+    return float(found[0])
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(folder, "run.log")) as handle:
+        log = handle.read()
+    gain = printed(log, "gain_lf")
+    gain_to_hold = printed(log, "gain_to_hold")
+    c_hold = printed(log, "c_hold_ff")
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    freq, density = require(read_wrdata(os.path.join(folder, "noise.txt")), ["frequency", "onoise_spectrum"])
+    track = integrated_rms(freq, density, F_LOW, F_HIGH) / gain
+    ktc = ktc_input_rms(c_hold * 1e-15, temp, gain_to_hold)
+    print(f"track_noise_uvrms = {1e6 * track:.2f}")
+    print(f"ktc_noise_uvrms = {1e6 * ktc:.2f}")
+    print(f"noise_uvrms = {total_input_noise_uvrms(track, ktc):.2f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

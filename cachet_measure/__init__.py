@@ -1,0 +1,39 @@
+# ==============================================================================
+# __init__.py  Measurements on cachet-track simulation results
+# ==============================================================================
+
+from .checks import MeasureError
+from .feedthrough import feedthrough_db, tone_amplitude
+from .held import edge_times, held_samples, hold_windows
+from .noise import integrated_rms, ktc_input_rms, total_input_noise_uvrms
+from .spectrum import coherent_spectrum, sfdr_db, tone_bin
+from .step import settling_error_pct
+from .trim import TrimResult, search_gain_code, search_offset_code
+from .vce import DeviceExtremes, Extreme, TerminalExtreme, device_extremes, largest_terminal_voltage
+from .wrdata import read_wrdata, require
+
+__all__ = [
+    "DeviceExtremes",
+    "Extreme",
+    "MeasureError",
+    "TerminalExtreme",
+    "TrimResult",
+    "coherent_spectrum",
+    "device_extremes",
+    "feedthrough_db",
+    "edge_times",
+    "held_samples",
+    "hold_windows",
+    "integrated_rms",
+    "ktc_input_rms",
+    "largest_terminal_voltage",
+    "read_wrdata",
+    "require",
+    "search_gain_code",
+    "search_offset_code",
+    "settling_error_pct",
+    "sfdr_db",
+    "tone_amplitude",
+    "tone_bin",
+    "total_input_noise_uvrms",
+]

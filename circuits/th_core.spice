@@ -1,0 +1,101 @@
+* ==============================================================================
+* th_core.spice  Switched emitter follower track-and-hold core
+* ==============================================================================
+
+.subckt th_core AP AN VCL TRKP TRKN HP HN VBN VCC GND
+
+* ------------------------------------------------------------------------------
+* Followers, P side
+* ------------------------------------------------------------------------------
+* eight unit npn13G2v, 0.5 mA each; v type because Vce reaches 1.75 V in hold
+XQFP1 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP2 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP3 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP4 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP5 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP6 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP7 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP8 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+
+* ------------------------------------------------------------------------------
+* Followers, N side
+* ------------------------------------------------------------------------------
+XQFN1 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN2 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN3 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN4 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN5 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN6 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN7 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN8 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+
+* ------------------------------------------------------------------------------
+* Hold and cross-coupled capacitors
+* ------------------------------------------------------------------------------
+* 387 fF at typ: kT/C and the 40 ps track pole
+XCHP HP GND cap_cmim w=16u l=16u
+XCHN HN GND cap_cmim w=16u l=16u
+* 60 fF, equal to the off follower's base-emitter capacitance, which
+* nulls the held gain error at tt
+XCXP HP AN cap_cmim w=6.25u l=6.25u
+XCXN HN AP cap_cmim w=6.25u l=6.25u
+
+* ------------------------------------------------------------------------------
+* Tail steering, P side
+* ------------------------------------------------------------------------------
+* 4 mA at 0.35 V overdrive; lv because every terminal pair stays under 1.2 V
+XMSHP HP TRKP TAILP GND sg13_lv_nmos w=40u l=0.13u ng=8
+XMSAP SWAP TRKN TAILP GND sg13_lv_nmos w=40u l=0.13u ng=8
+* hv cascode keeps the lv drain under 1.2 V while A swings to VCC
+XMCAP AP VCASC SWAP GND sg13_hv_nmos w=40u l=0.45u ng=8
+* 160 bias units, 4 mA at tt
+XMTP TAILP VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
+
+* ------------------------------------------------------------------------------
+* Tail steering, N side
+* ------------------------------------------------------------------------------
+XMSHN HN TRKP TAILN GND sg13_lv_nmos w=40u l=0.13u ng=8
+XMSAN SWAN TRKN TAILN GND sg13_lv_nmos w=40u l=0.13u ng=8
+XMCAN AN VCASC SWAN GND sg13_hv_nmos w=40u l=0.45u ng=8
+XMTN TAILN VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
+
+* ------------------------------------------------------------------------------
+* Cascode gate
+* ------------------------------------------------------------------------------
+* two hv diodes at about 100 uA give 1.6 to 1.8 V
+XRCASC VCC VCASC GND rsil w=1u l=1000u
+XMCD1 VCASC VCASC VCASM GND sg13_hv_nmos w=5u l=0.5u
+XMCD2 VCASM VCASM GND GND sg13_hv_nmos w=5u l=0.5u
+XCCASC VCASC GND cap_cmim w=20u l=20u
+
+* ------------------------------------------------------------------------------
+* Clamps
+* ------------------------------------------------------------------------------
+* collectors on a rail 0.2 V below VCC keep Vce under 1.5 V
+XRRAIL VCC VRAIL GND rsil w=4u l=72u
+XCRAIL VRAIL GND cap_cmim w=25u l=25u
+* eight units per side, up to 1.5 mA in hold at 85 C
+XQCP1 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP2 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP3 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP4 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP5 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP6 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP7 VRAIL VCL AP GND npn13G2 Nx=1
+XQCP8 VRAIL VCL AP GND npn13G2 Nx=1
+XQCN1 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN2 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN3 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN4 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN5 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN6 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN7 VRAIL VCL AN GND npn13G2 Nx=1
+XQCN8 VRAIL VCL AN GND npn13G2 Nx=1
+
+* ------------------------------------------------------------------------------
+* Wire loads
+* ------------------------------------------------------------------------------
+Cwire_TAILP TAILP GND 5f  ; wire load
+Cwire_TAILN TAILN GND 5f  ; wire load
+
+.ends th_core
