@@ -19,6 +19,8 @@ Vlevel level 0 DC 0 PWL(0 -0.2 3.6n -0.2 3.62n 0.2)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 * drive calibration: pin difference equal to v(level)
 alter vcal dc=0.05
 op

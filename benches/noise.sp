@@ -37,7 +37,7 @@ echo "gain_to_hold = $&gain_hold_r"
 let c_hold = 1e15 * @c.xdut.xth_core.xchp.c1[capacitance]
 echo "c_hold_ff = $&c_hold"
 noise v(outp, outn) Vlevel dec 20 1e6 1e10
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum

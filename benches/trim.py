@@ -22,6 +22,7 @@ FULL_SCALE_IN = 0.2           # differential volts at the pins, the +-200 mV tes
 NOMINAL_GAIN = 2.0
 OFFSET_BITS, GAIN_BITS = 6, 5
 MID_OFFSET, MID_GAIN = 32, 16
+CORRECTIONS = 2
 GATE_LEVEL = 0.55             # mid swing of the core's switch gates
 OUTPUT_GUARD = 10e-12
 INPUT_GUARD = 50e-12
@@ -126,29 +127,41 @@ def trim(die):
     gain = search_gain_code(gain_probe, target=NOMINAL_GAIN, bits=GAIN_BITS)
     die.set_codes(offset.code, gain.code)
 
-    # The track-mode search cannot see the held offset of the followers, so
-    # the confirming transient corrects the code once by what it measures.
-    held_offset, held_gain = die.held()
-    step = offset_step(offset.probes)
-    correction = int(round(-held_offset * held_gain / step))
-    code = min(max(offset.code + correction, 0), 2 ** OFFSET_BITS - 1)
-    if code != offset.code:
-        die.set_codes(code, gain.code)
+    # The track-mode searches cannot see the held terms (the followers' offset,
+    # the pedestal's gain), so the confirming transient corrects both codes
+    # by what it measures and confirms again, at most twice.
+    offset_step = mean_step(offset.probes)
+    gain_step = mean_step(gain.probes)
+    codes = (offset.code, gain.code)
+    for attempt in range(CORRECTIONS + 1):
         held_offset, held_gain = die.held()
+        if attempt == CORRECTIONS:
+            break
+        offset_code = clamp(codes[0] + round(-held_offset * held_gain / offset_step), OFFSET_BITS)
+        gain_code = clamp(codes[1] + round((NOMINAL_GAIN - held_gain) / gain_step), GAIN_BITS)
+        if (offset_code, gain_code) == codes:
+            break
+        codes = (offset_code, gain_code)
+        die.set_codes(*codes)
     print(f"offset_search_probes = {len(offset.probes)}")
     print(f"gain_search_probes = {len(gain.probes)}")
-    print(f"offset_correction_codes = {code - offset.code}")
+    print(f"offset_correction_codes = {codes[0] - offset.code}")
+    print(f"gain_correction_codes = {codes[1] - gain.code}")
     print(f"confirm_offset_mv = {1e3 * held_offset:.4f}")
     print(f"confirm_gain = {held_gain:.5f}")
-    return code, gain.code
+    return codes
 
 
-def offset_step(probes):
-    """Mean output volts per offset code over the probed span."""
+def mean_step(probes):
+    """Mean change of the measured value per code over the probed span."""
     ordered = sorted(probes)
     if ordered[-1][0] == ordered[0][0]:
-        raise MeasureError("the offset search probed a single code")
+        raise MeasureError("the search probed a single code")
     return (ordered[-1][1] - ordered[0][1]) / (ordered[-1][0] - ordered[0][0])
+
+
+def clamp(code, bits):
+    return min(max(int(code), 0), 2 ** bits - 1)
 
 
 def main():
@@ -160,7 +173,8 @@ def main():
         handle.write(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
                                  root=os.getcwd()))
     with open(os.path.join(folder, "ngspice.log"), "w") as log:
-        die = Die(Ngspice(log=log), deck)
+        init_file = os.path.join(os.environ["SPICE_USERINIT_DIR"], ".spiceinit")
+        die = Die(Ngspice(log=log, init_file=init_file), deck)
 
         die.condition(vdd, temp)
         before, _ = die.held()

@@ -44,7 +44,7 @@ _ERROR_MARKS = ("error", "aborted", "simulation interrupted", "timestep too smal
 class Ngspice:
     """A loaded libngspice; every command's errors raise MeasureError."""
 
-    def __init__(self, library=None, log=None):
+    def __init__(self, library=None, log=None, init_file=None):
         path = library or ctypes.util.find_library("ngspice") or "libngspice.so"
         try:
             self._lib = ctypes.CDLL(path)
@@ -62,6 +62,23 @@ class Ngspice:
             _SEND_DATA(lambda *args: 0), _SEND_INIT(lambda *args: 0), _BG_RUNNING(lambda *args: 0),
         )
         self._lib.ngSpice_Init(*self._callbacks, None)
+        if init_file is not None:
+            self.run_init(init_file)
+
+    def run_init(self, path):
+        """Run each command of an ngspice init file.
+
+        The shared library reads no .spiceinit of its own, so the OSDI device
+        models and options that batch ngspice takes from there are given here.
+        """
+        try:
+            with open(path) as handle:
+                lines = [line.strip() for line in handle]
+        except OSError as error:
+            raise MeasureError(f"cannot read the ngspice init file {path}: {error}") from None
+        for line in lines:
+            if line and not line.startswith("*"):
+                self.command(line)
 
     def _on_char(self, text, ident, user):
         line = text.decode(errors="replace")
@@ -77,6 +94,7 @@ class Ngspice:
     def command(self, text):
         """Run one ngspice command; raise on any error it prints."""
         start = len(self._lines)
+        self._exited = None
         status = self._lib.ngSpice_Command(text.encode())
         printed = self._lines[start:]
         errors = [line for line in printed

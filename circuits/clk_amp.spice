@@ -15,8 +15,8 @@ XRLOADN   LIMTOP   LIMN     GND               rsil         w=1u   l=130u        
 XQINP     LIMN     CLKP     LIMTAIL  GND      npn13G2      Nx=2                  $ 0.6 mA well below peak fT current
 XQINN     LIMP     CLKN     LIMTAIL  GND      npn13G2      Nx=2                  $ 0.6 mA well below peak fT current
 XMTAIL    LIMTAIL  VBN      GND      GND      sg13_hv_nmos w=5u   l=0.5u  m=24   $ 24 x IREF/4
-Cwire_LIMP LIMP    GND      5f                                                   $ * wire load
-Cwire_LIMN LIMN    GND      5f                                                   $ * wire load
+Cwire_LIMP LIMP    GND      5f                                                   $ wire load
+Cwire_LIMN LIMN    GND      5f                                                   $ wire load
 
 * ------------------------------------------------------------------------------
 * Local references
@@ -102,26 +102,30 @@ XMNXP     STAGE2N  STAGE2P  GND      GND      sg13_lv_nmos w=2u   l=0.13u       
 XMPXP     STAGE2N  STAGE2P  RAILTRK  RAILTRK  sg13_lv_pmos w=4u   l=0.13u        $ a third of stage 1
 XMNXN     STAGE2P  STAGE2N  GND      GND      sg13_lv_nmos w=2u   l=0.13u        $ a third of stage 1
 XMPXN     STAGE2P  STAGE2N  RAILTRK  RAILTRK  sg13_lv_pmos w=4u   l=0.13u        $ a third of stage 1
-Cwire_STAGE2P STAGE2P GND   5f                                                   $ * wire load
-Cwire_STAGE2N STAGE2N GND   5f                                                   $ * wire load
+Cwire_STAGE2P STAGE2P GND   5f                                                   $ wire load
+Cwire_STAGE2N STAGE2N GND   5f                                                   $ wire load
 
 * taper to the switch gates
 XMN2P     STAGE3P  STAGE2P  GND      GND      sg13_lv_nmos w=16u  l=0.13u ng=4   $ fan-out 2.5
 XMP2P     STAGE3P  STAGE2P  RAILTRK  RAILTRK  sg13_lv_pmos w=32u  l=0.13u ng=8   $ fan-out 2.5
 XMN3P     STAGE4P  STAGE3P  GND      GND      sg13_lv_nmos w=36u  l=0.13u ng=9   $ fan-out 2
 XMP3P     STAGE4P  STAGE3P  RAILTRK  RAILTRK  sg13_lv_pmos w=72u  l=0.13u ng=18  $ fan-out 2
-XMN4P     TRKP     STAGE4P  GND      GND      sg13_lv_nmos w=72u  l=0.13u ng=18  $ 30 ps into 0.2 pF of switch gates
+XMN4P     TRKP     STAGE4P  TRKLOW   GND      sg13_lv_nmos w=72u  l=0.13u ng=18  $ 30 ps into 0.2 pF of switch gates
 XMP4P     TRKP     STAGE4P  RAILTRK  RAILTRK  sg13_lv_pmos w=144u l=0.13u ng=36  $ 30 ps into 0.2 pF of switch gates
 XMN2N     STAGE3N  STAGE2N  GND      GND      sg13_lv_nmos w=16u  l=0.13u ng=4   $ fan-out 2.5
 XMP2N     STAGE3N  STAGE2N  RAILTRK  RAILTRK  sg13_lv_pmos w=32u  l=0.13u ng=8   $ fan-out 2.5
 XMN3N     STAGE4N  STAGE3N  GND      GND      sg13_lv_nmos w=36u  l=0.13u ng=9   $ fan-out 2
 XMP3N     STAGE4N  STAGE3N  RAILTRK  RAILTRK  sg13_lv_pmos w=72u  l=0.13u ng=18  $ fan-out 2
-XMN4N     TRKN     STAGE4N  GND      GND      sg13_lv_nmos w=72u  l=0.13u ng=18  $ 30 ps into 0.2 pF of switch gates
+XMN4N     TRKN     STAGE4N  TRKLOW   GND      sg13_lv_nmos w=72u  l=0.13u ng=18  $ 30 ps into 0.2 pF of switch gates
 XMP4N     TRKN     STAGE4N  RAILTRK  RAILTRK  sg13_lv_pmos w=144u l=0.13u ng=36  $ 30 ps into 0.2 pF of switch gates
-Cwire_STAGE4P STAGE4P GND   5f                                                   $ * wire load
-Cwire_STAGE4N STAGE4N GND   5f                                                   $ * wire load
-Cwire_TRKP TRKP    GND      10f                                                  $ * wire load
-Cwire_TRKN TRKN    GND      10f                                                  $ * wire load
+* The output stages pull down to a 0.2 V rail, not to ground, so that a switch
+* gate that is low stays under 1.2 V from a held node at up to 1.4 V.
+XRTRKLOW  TRKLOW   GND      GND               rsil         w=2u   l=114u         $ 400 ohm, 0.2 V at the 0.5 mA mean pull-down
+XCTRKLOW  TRKLOW   GND                        cap_cmim     w=82u  l=82u          $ 10 pF holds the edge charge to 30 mV
+Cwire_STAGE4P STAGE4P GND   5f                                                   $ wire load
+Cwire_STAGE4N STAGE4N GND   5f                                                   $ wire load
+Cwire_TRKP TRKP    GND      10f                                                  $ wire load
+Cwire_TRKN TRKN    GND      10f                                                  $ wire load
 
 * ------------------------------------------------------------------------------
 * MUTE drivers
@@ -141,8 +145,8 @@ XMNK2N    KICK2N   KICK1N   GND      GND      sg13_lv_nmos w=30u  l=0.13u ng=8  
 XMPK2N    KICK2N   KICK1N   RAILMUTE RAILMUTE sg13_lv_pmos w=60u  l=0.13u ng=15  $ fan-out 3.5
 XMNKN     KICKN    KICK2N   GND      GND      sg13_lv_nmos w=120u l=0.13u ng=30  $ 1 pF of kick capacitors, falling edge
 XMPKN     KICKN    KICK2N   RAILMUTE RAILMUTE sg13_lv_pmos w=140u l=0.13u ng=35  $ 1 pF of kick capacitors, rising edge
-Cwire_KICKP KICKP  GND      10f                                                  $ * wire load
-Cwire_KICKN KICKN  GND      10f                                                  $ * wire load
+Cwire_KICKP KICKP  GND      10f                                                  $ wire load
+Cwire_KICKN KICKN  GND      10f                                                  $ wire load
 
 * ------------------------------------------------------------------------------
 * MUTE output stages
@@ -156,37 +160,39 @@ Cwire_KICKN KICKN  GND      10f                                                 
 * up to 1.6 V at 2.625 V and 85 C.
 
 * MUTEP fall, kicked by KICKP
-XQFALLP   MUTEP    BASEREF  FEMITP   GND      npn13G2v     Nx=4 le=5u            $ 10 mA edge current, 2 V Vce rating
+* The kick devices conduct only in 30 ps pulses, so self-heating is off in
+* them: their thermal nodes stalled the simulator at zero current at -40 C.
+XQFALLP   MUTEP    BASEREF  FEMITP   GND      npn13G2v     Nx=4 le=5u selft=0            $ 10 mA edge current, 2 V Vce rating
 XCFALLP   KICKP    FEMITP                     cap_cmim     w=17.3u l=17.3u       $ 450 fF covers the load charge
 XRFALLP   KICKP    FEMITP   GND               rsil         w=1u   l=86u          $ 605 ohm, 0.3 ns recovery
 * MUTEP rise, kicked by KICKN
 XMRISEP   MUTEP    PGATEP   MUTETOP  MUTETOP  sg13_lv_pmos w=80u  l=0.13u ng=20  $ 5 mA at 1 V gate drive
 XRGATEP   GATEREST PGATEP   GND               rsil         w=1u   l=430u         $ 3 kohm returns the gate to rest
 XCGATEP   KICKN    PGATEP                     cap_cmim     w=15.3u l=15.3u       $ 350 fF direct gate kick
-XQGATEP   GCOLP    BASEREF  GEMITP   GND      npn13G2      Nx=2                  $ 5 mA gate edge current
+XQGATEP   GCOLP    BASEREF  GEMITP   GND      npn13G2      Nx=2 selft=0                  $ 5 mA gate edge current
 XRGCOLP   PGATEP   GCOLP    GND               rsil         w=2u   l=22u          $ 81 ohm, takes up Vce during the edge
 XCGEMITP  KICKN    GEMITP                     cap_cmim     w=15.3u l=15.3u       $ 350 fF covers the gate charge
 XRGEMITP  KICKN    GEMITP   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
-XQGCLMPP  MUTETOP  CLAMPREF PGATEP   GND      npn13G2      Nx=1                  $ stops the gate at 0.95 V below MUTETOP
+XQGCLMPP  MUTETOP  CLAMPREF PGATEP   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEP low clamp
 XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
-Cwire_MUTEP MUTEP  GND      10f                                                  $ * wire load
+Cwire_MUTEP MUTEP  GND      10f                                                  $ wire load
 
 * MUTEN fall, kicked by KICKN
-XQFALLN   MUTEN    BASEREF  FEMITN   GND      npn13G2v     Nx=4 le=5u            $ 10 mA edge current, 2 V Vce rating
+XQFALLN   MUTEN    BASEREF  FEMITN   GND      npn13G2v     Nx=4 le=5u selft=0            $ 10 mA edge current, 2 V Vce rating
 XCFALLN   KICKN    FEMITN                     cap_cmim     w=17.3u l=17.3u       $ 450 fF covers the load charge
 XRFALLN   KICKN    FEMITN   GND               rsil         w=1u   l=86u          $ 605 ohm, 0.3 ns recovery
 * MUTEN rise, kicked by KICKP
 XMRISEN   MUTEN    PGATEN   MUTETOP  MUTETOP  sg13_lv_pmos w=80u  l=0.13u ng=20  $ 5 mA at 1 V gate drive
 XRGATEN   GATEREST PGATEN   GND               rsil         w=1u   l=430u         $ 3 kohm returns the gate to rest
 XCGATEN   KICKP    PGATEN                     cap_cmim     w=15.3u l=15.3u       $ 350 fF direct gate kick
-XQGATEN   GCOLN    BASEREF  GEMITN   GND      npn13G2      Nx=2                  $ 5 mA gate edge current
+XQGATEN   GCOLN    BASEREF  GEMITN   GND      npn13G2      Nx=2 selft=0                  $ 5 mA gate edge current
 XRGCOLN   PGATEN   GCOLN    GND               rsil         w=2u   l=22u          $ 81 ohm, takes up Vce during the edge
 XCGEMITN  KICKP    GEMITN                     cap_cmim     w=15.3u l=15.3u       $ 350 fF covers the gate charge
 XRGEMITN  KICKP    GEMITN   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
-XQGCLMPN  MUTETOP  CLAMPREF PGATEN   GND      npn13G2      Nx=1                  $ stops the gate at 0.95 V below MUTETOP
+XQGCLMPN  MUTETOP  CLAMPREF PGATEN   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEN low clamp
 XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
-Cwire_MUTEN MUTEN  GND      10f                                                  $ * wire load
+Cwire_MUTEN MUTEN  GND      10f                                                  $ wire load
 
 .ends clk_amp

@@ -59,8 +59,9 @@ XMTAIL TAIL VBN GND GND sg13_hv_nmos w=5u l=0.5u m=240
 * Takes the whole tail in hold. The collectors feed the load taps, not A,
 * because A is pulled 0.5 V below the mute bases in hold and would saturate
 * them.
-XQMP TAPP MUTEP TAIL GND npn13G2 Nx=4
-XQMN TAPN MUTEP TAIL GND npn13G2 Nx=4
+* npn13G2v, because off in track they see 1.75 V collector-emitter
+XQMP TAPP MUTEP TAIL GND npn13G2v Nx=4 le=2.5u
+XQMN TAPN MUTEP TAIL GND npn13G2v Nx=4 le=2.5u
 * MUTEN is unused here; its cap matches the MUTEP load for even clock edges
 XCMUTEN MUTEN GND cap_cmim w=7u l=7u
 
@@ -105,38 +106,40 @@ XRGN4 GDN4 TAPN GND rsil w=0.5u l=77.3125u
 * Offset DAC
 * ------------------------------------------------------------------------------
 * One bias unit (25 uA) into a 16-unit diode gives a 1.56 uA step; full
-* scale 98 uA is +-21.5 mV across the loads, +-10 mV at the input.
+* scale 98 uA is +-21.5 mV across the loads, +-10 mV at the input. The DAC
+* units are long (2u/8u, 0.3 V overdrive, about 0.8 % sigma each), because
+* units in weak inversion left the 32-step bit non-monotonic.
 XMDR  DPD VBN GND GND sg13_hv_nmos w=5u l=0.5u
 XMDP  DPD DPD VCC VCC sg13_hv_pmos w=12u l=0.5u
 XMDP2 VDAC DPD VCC VCC sg13_hv_pmos w=12u l=0.5u
-XMDD  VDAC VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=16
+XMDD  VDAC VDAC GND GND sg13_hv_nmos w=2u l=8u m=16
 * A bit at 1 sinks its current from AN, so a higher code raises AP - AN.
-XMDC0 DS0 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=1
+XMDC0 DS0 VDAC GND GND sg13_hv_nmos w=2u l=8u m=1
 XMDA0 AN OFS0 DS0 GND sg13_hv_nmos w=1u l=0.45u
 XMDB0 AP OFSB0 DS0 GND sg13_hv_nmos w=1u l=0.45u
 XMIP0 OFSB0 OFS0 VCC VCC sg13_hv_pmos w=1u l=0.45u
 XMIN0 OFSB0 OFS0 GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMDC1 DS1 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=2
+XMDC1 DS1 VDAC GND GND sg13_hv_nmos w=2u l=8u m=2
 XMDA1 AN OFS1 DS1 GND sg13_hv_nmos w=1u l=0.45u
 XMDB1 AP OFSB1 DS1 GND sg13_hv_nmos w=1u l=0.45u
 XMIP1 OFSB1 OFS1 VCC VCC sg13_hv_pmos w=1u l=0.45u
 XMIN1 OFSB1 OFS1 GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMDC2 DS2 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=4
+XMDC2 DS2 VDAC GND GND sg13_hv_nmos w=2u l=8u m=4
 XMDA2 AN OFS2 DS2 GND sg13_hv_nmos w=1u l=0.45u
 XMDB2 AP OFSB2 DS2 GND sg13_hv_nmos w=1u l=0.45u
 XMIP2 OFSB2 OFS2 VCC VCC sg13_hv_pmos w=1u l=0.45u
 XMIN2 OFSB2 OFS2 GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMDC3 DS3 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=8
+XMDC3 DS3 VDAC GND GND sg13_hv_nmos w=2u l=8u m=8
 XMDA3 AN OFS3 DS3 GND sg13_hv_nmos w=1u l=0.45u
 XMDB3 AP OFSB3 DS3 GND sg13_hv_nmos w=1u l=0.45u
 XMIP3 OFSB3 OFS3 VCC VCC sg13_hv_pmos w=1u l=0.45u
 XMIN3 OFSB3 OFS3 GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMDC4 DS4 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=16
+XMDC4 DS4 VDAC GND GND sg13_hv_nmos w=2u l=8u m=16
 XMDA4 AN OFS4 DS4 GND sg13_hv_nmos w=1u l=0.45u
 XMDB4 AP OFSB4 DS4 GND sg13_hv_nmos w=1u l=0.45u
 XMIP4 OFSB4 OFS4 VCC VCC sg13_hv_pmos w=1u l=0.45u
 XMIN4 OFSB4 OFS4 GND GND sg13_hv_nmos w=0.5u l=0.45u
-XMDC5 DS5 VDAC GND GND sg13_hv_nmos w=5u l=0.5u m=32
+XMDC5 DS5 VDAC GND GND sg13_hv_nmos w=2u l=8u m=32
 XMDA5 AN OFS5 DS5 GND sg13_hv_nmos w=1u l=0.45u
 XMDB5 AP OFSB5 DS5 GND sg13_hv_nmos w=1u l=0.45u
 XMIP5 OFSB5 OFS5 VCC VCC sg13_hv_pmos w=1u l=0.45u

@@ -63,10 +63,10 @@ XMT    TAIL  VBN  GND   GND   sg13_hv_nmos  w=5u    l=0.5u    m=224  $ 5.5 mA at
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-Cwire_SP    SP    GND  10f  $ * wire load
-Cwire_SN    SN    GND  10f  $ * wire load
-Cwire_TAIL  TAIL  GND  10f  $ * wire load
-Cwire_OUTP  OUTP  GND  10f  $ * wire load
-Cwire_OUTN  OUTN  GND  10f  $ * wire load
+Cwire_SP    SP    GND  10f  $ wire load
+Cwire_SN    SN    GND  10f  $ wire load
+Cwire_TAIL  TAIL  GND  10f  $ wire load
+Cwire_OUTP  OUTP  GND  10f  $ wire load
+Cwire_OUTN  OUTN  GND  10f  $ wire load
 
 .ends oa

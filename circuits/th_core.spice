@@ -8,26 +8,34 @@
 * Followers, P side
 * ------------------------------------------------------------------------------
 * eight unit npn13G2v, 0.5 mA each; v type because Vce reaches 1.75 V in hold
-XQFP1 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP2 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP3 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP4 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP5 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP6 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP7 VCC AP HP GND npn13G2v Nx=1 le=2.5u
-XQFP8 VCC AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP1 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP2 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP3 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP4 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP5 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP6 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP7 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
+XQFP8 VCFP AP HP GND npn13G2v Nx=1 le=2.5u
 
 * ------------------------------------------------------------------------------
 * Followers, N side
 * ------------------------------------------------------------------------------
-XQFN1 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN2 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN3 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN4 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN5 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN6 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN7 VCC AN HN GND npn13G2v Nx=1 le=2.5u
-XQFN8 VCC AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN1 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN2 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN3 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN4 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN5 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN6 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN7 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+XQFN8 VCFN AN HN GND npn13G2v Nx=1 le=2.5u
+
+* ------------------------------------------------------------------------------
+* Follower collectors
+* ------------------------------------------------------------------------------
+* 25 ohm per side. At the hold-to-track edge the follower recharges H from its
+* dip with several mA, when its Vce would otherwise pass 2.0 V at 2.625 V.
+XRCFP VCC VCFP GND rsil w=4u l=13u
+XRCFN VCC VCFN GND rsil w=4u l=13u
 
 * ------------------------------------------------------------------------------
 * Hold and cross-coupled capacitors
@@ -46,8 +54,9 @@ XCXN HN AP cap_cmim w=6.25u l=6.25u
 * 4 mA at 0.35 V overdrive; lv because every terminal pair stays under 1.2 V
 XMSHP HP TRKP TAILP GND sg13_lv_nmos w=40u l=0.13u ng=8
 XMSAP SWAP TRKN TAILP GND sg13_lv_nmos w=40u l=0.13u ng=8
-* hv cascode keeps the lv drain under 1.2 V while A swings to VCC
-XMCAP AP VCASC SWAP GND sg13_hv_nmos w=40u l=0.45u ng=8
+* hv cascode keeps the lv drain under 1.2 V while A swings to VCC; wide, so
+* that its 4 mA Vgs leaves the lv drain 0.4 V at the low cascode gate
+XMCAP AP VCASC SWAP GND sg13_hv_nmos w=160u l=0.45u ng=32
 * 160 bias units, 4 mA at tt
 XMTP TAILP VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
 
@@ -56,16 +65,16 @@ XMTP TAILP VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
 * ------------------------------------------------------------------------------
 XMSHN HN TRKP TAILN GND sg13_lv_nmos w=40u l=0.13u ng=8
 XMSAN SWAN TRKN TAILN GND sg13_lv_nmos w=40u l=0.13u ng=8
-XMCAN AN VCASC SWAN GND sg13_hv_nmos w=40u l=0.45u ng=8
+XMCAN AN VCASC SWAN GND sg13_hv_nmos w=160u l=0.45u ng=32
 XMTN TAILN VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
 
 * ------------------------------------------------------------------------------
 * Cascode gate
 * ------------------------------------------------------------------------------
-* two hv diodes at about 100 uA give 1.6 to 1.8 V
-XRCASC VCC VCASC GND rsil w=1u l=1000u
-XMCD1 VCASC VCASC VCASM GND sg13_hv_nmos w=5u l=0.5u
-XMCD2 VCASM VCASM GND GND sg13_hv_nmos w=5u l=0.5u
+* 0.64 VCC from an rppd divider at 100 uA. In track the off lv switch drain
+* floats up to one threshold below this gate, which must stay under 1.2 V.
+XRCT VCC VCASC GND rppd w=1u l=34u
+XRCB VCASC GND GND rppd w=1u l=61u
 XCCASC VCASC GND cap_cmim w=20u l=20u
 
 * ------------------------------------------------------------------------------
