@@ -53,10 +53,13 @@ Rclkn clksn clkn 50
 * Running by default, with sampling edges at whole nanoseconds; a deck can hold
 * it in track (clk_track) or run one track phase and then hold (clk_once).
 * The clock starts in track because in hold the held nodes have no DC path
-* and the operating point does not converge.
+* and the operating point does not converge. The edges are tanh shapes of
+* 25 ps (10-90 %), not PULSE corners: the breakpoints of a PULSE source made
+* ngspice stop with "timestep too small" in the clock amplifier's kick devices.
 .param clk_run=1 clk_track=0 clk_once=0
-Vclkrun  clkrun  0 PULSE(1 0 0.9845n 31p 31p 469p 1n)
-Vclkonce clkonce 0 PWL(0 1 0.9845n 1 1.0155n 0)
+Bclkrun  clkrun  0 V = max(0.5*(1 + tanh(14*cos(6.283185307e9*(time - 0.75e-9)))),
++                          0.5*(1 - tanh((time - 0.4e-9)/11.4e-12)))
+Bclkonce clkonce 0 V = 0.5*(1 - tanh((time - 1e-9)/11.4e-12))
 Bclkp clksp 0 V = {vdd} - 0.85 + 0.5*({clk_track} + {clk_run}*v(clkrun) + {clk_once}*v(clkonce))
 Bclkn clksn 0 V = {vdd} - 0.35 - 0.5*({clk_track} + {clk_run}*v(clkrun) + {clk_once}*v(clkonce))
 

@@ -25,7 +25,7 @@ alter vcal dc=0
 reset
 
 save v(outp) v(outn) v(xdut.trkp)
-tran 5p 71.6n
+tran 5p 95.6n
 set wr_singlescale
 set wr_vecnames
 wrdata sfdr2.txt v(outp) v(outn) v(xdut.trkp)

@@ -14,7 +14,7 @@ from cachet_measure.spectrum import coherent_spectrum, sfdr_db, tone_bin
 from cachet_measure.wrdata import read_wrdata, require
 
 SAMPLES = 64
-FIRST_SAMPLE = 6e-9           # after warm-up
+FIRST_SAMPLE = 30e-9          # after the bias and clock rails settle, about 20 ns
 GATE_LEVEL = 0.55             # mid swing of the core's switch gates
 OUTPUT_GUARD = 10e-12         # output read just before the core's track edge
 F_SAMPLE = 1e9

@@ -118,9 +118,9 @@ XMN3N     STAGE4N  STAGE3N  GND      GND      sg13_lv_nmos w=36u  l=0.13u ng=9  
 XMP3N     STAGE4N  STAGE3N  RAILTRK  RAILTRK  sg13_lv_pmos w=72u  l=0.13u ng=18  $ fan-out 2
 XMN4N     TRKN     STAGE4N  TRKLOW   GND      sg13_lv_nmos w=72u  l=0.13u ng=18  $ 30 ps into 0.2 pF of switch gates
 XMP4N     TRKN     STAGE4N  RAILTRK  RAILTRK  sg13_lv_pmos w=144u l=0.13u ng=36  $ 30 ps into 0.2 pF of switch gates
-* The output stages pull down to a 0.2 V rail, not to ground, so that a switch
+* The output stages pull down to a 0.1 to 0.2 V rail, not to ground, so that a switch
 * gate that is low stays under 1.2 V from a held node at up to 1.4 V.
-XRTRKLOW  TRKLOW   GND      GND               rsil         w=2u   l=114u         $ 400 ohm, 0.2 V at the 0.5 mA mean pull-down
+XRTRKLOW  TRKLOW   GND      GND               rsil         w=2u   l=71u          $ 250 ohm, 0.1 to 0.2 V at the mean pull-down
 XCTRKLOW  TRKLOW   GND                        cap_cmim     w=82u  l=82u          $ 10 pF holds the edge charge to 30 mV
 Cwire_STAGE4P STAGE4P GND   5f                                                   $ wire load
 Cwire_STAGE4N STAGE4N GND   5f                                                   $ wire load

@@ -13,11 +13,15 @@ whole macro at the corner given.
 --------------------------------------------------
 
 The input amplifier tail fell from 5.7 mA at the operating point to 4.8 mA
-in a clocked transient at tt, and the track level of A rose by 0.12 V. The
-mirror gate line VBN had the impedance of a bare diode (about 1 kohm), and
-the switching tail drains rectified charge into it through their gate-drain
-capacitance, pulling its mean down by 7 mV. The fix is a low-impedance VBN
-from the bias block with cap_cmim decoupling.
+in a clocked transient at tt (ia and th_core with bench clocks), and the
+track level of A rose by 0.12 V. The mirror gate line VBN had the impedance
+of a bare diode (about 1 kohm), and the switching tail drains kicked it
+through their gate-drain capacitance. In the whole macro the same kick left
+VBN 8 mV high after the clock started and let it settle over some 30 ns,
+which moved the clock amplifier's delay by 20 ps across the 64-sample SFDR
+record (sfdr bench at tt, 40.5 dB). The bias block now drives VBN and VBP
+from 16-unit diodes at 400 uA (about 200 ohm), and the same bench gave
+51.1 dB.
 
 2. The trim branches loaded the load taps with 3.6 pF
 -----------------------------------------------------
@@ -51,3 +55,53 @@ bias is deeper at -40 C, where the clamp does not engage.
 ngspice reads `*` as a comment only at the start of a line, so a wire load
 written as `C1 a 0 10f * wire load` stopped the parse. Inline comments use
 `;`.
+
+6. The offset DAC was not monotonic
+-----------------------------------
+
+One of five mismatch samples of the trim bench at tt stopped with an offset
+output that fell from code 31 to code 35. The DAC units ran at 1.56 uA in
+weak inversion (about 9 % sigma each), and the bits built with m copies
+share one mismatch draw, so the 32-step bit carried the error of a single
+unit scaled 32 times. The units are now 2 um by 8 um at 0.3 V overdrive
+(about 0.8 % sigma).
+
+7. Track-mode trim left the held gain 0.6 to 1.1 % high
+-------------------------------------------------------
+
+After the gain code was set on the track-mode operating point, the held gain
+of four tt samples was 2.012 to 2.021. The held path adds the pedestal's gain
+term, which the operating point cannot see. The trim bench now corrects both
+codes from the confirming transient, at most twice, and confirms again.
+
+8. Devices past their voltage limits at 2.625 V
+-----------------------------------------------
+
+The vce bench at tt found the mute transistors of the ia (npn13G2, off in
+track) at 1.75 V collector-emitter, the A-side lv switch drain floating to
+1.6 V from its grounded gate under a 2.06 V cascode gate, and the followers
+at 2.003 V during the dip after the track edge. The mute pair is now
+npn13G2v, the cascode gate is 0.64 VCC from an rppd divider with a 160 um
+cascode, the followers' collectors sit behind 25 ohm, and the TRK drivers
+pull down to a 0.2 V rail instead of ground, so that a low switch gate stays
+within 1.2 V of a held node at 1.4 V.
+
+9. The clock amplifier stalled the simulator at -40 C
+-----------------------------------------------------
+
+The sfdr bench at ss_cold stopped with "timestep too small" at 17 ns in a
+common-base kick transistor of the MUTE driver. Those devices conduct only in
+30 ps pulses and sit at zero current in between, where the HBT thermal node
+stalls. Self-heating is off in the six kick devices, whose mean power is a
+few microwatts.
+
+10. Blocks from their own benches, and what they missed
+------------------------------------------------------
+
+The oa and the clock amplifier were first built against block benches. The
+oa pair of npn13G2 reached 1.57 V collector-emitter at ss_cold with the
+common-mode hold step, so it is npn13G2v. A resistive collector output for
+MUTE needed 9 to 11 mA for a 40 ps edge, so the MUTE and TRK drivers are
+CMOS stages on 1.1 V rails with charge-kick transistors. The clock
+amplifier's delay is 270 to 410 ps, so every bench reads the core's own
+sampling edges from the switch-gate waveform instead of assuming them.
