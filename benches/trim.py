@@ -53,6 +53,7 @@ class Die:
         self.ng = ngspice
         self.ng.command(f"source {deck}")
         self.vdd = None
+        self.temp = None
         self.codes = (MID_OFFSET, MID_GAIN)
 
     def condition(self, vdd, temp):
@@ -69,6 +70,17 @@ class Die:
         self.ng.command("alter vcal dc=0")
         self.reset(temp)
         self.vdd = vdd
+        self.temp = temp
+        self.set_codes(*self.codes)
+
+    def retry_state(self):
+        """A fresh reset with the same codes, supply and temperature.
+
+        After a long run of alters at ss_hot the operating point sometimes
+        fails to converge (2 of 20 runs); one retry from a reset recovers it.
+        A second failure stops the bench.
+        """
+        self.reset(self.temp)
         self.set_codes(*self.codes)
 
     def reset(self, temp):
@@ -86,7 +98,12 @@ class Die:
     def track(self, level):
         """Track-mode output and input, differential, at a DC level."""
         self.ng.command(f"alter vlevel dc={level}")
-        self.ng.command("op")
+        try:
+            self.ng.command("op")
+        except MeasureError:
+            self.retry_state()
+            self.ng.command(f"alter vlevel dc={level}")
+            self.ng.command("op")
         out = self.ng.value("v(outp)") - self.ng.value("v(outn)")
         vin = self.ng.value("v(inp)") - self.ng.value("v(inn)")
         return out, vin
@@ -94,7 +111,12 @@ class Die:
     def held(self):
         """Held offset (input-referred, V) and gain from the short transient."""
         self.ng.command("alter vlevel dc=0")
-        self.ng.command("tran 5p 10.2n")
+        try:
+            self.ng.command("tran 5p 10.2n")
+        except MeasureError:
+            self.retry_state()
+            self.ng.command("alter vlevel dc=0")
+            self.ng.command("tran 5p 10.2n")
         time = self.ng.vector("time")
         out = self.ng.vector("v(outp)") - self.ng.vector("v(outn)")
         vin = self.ng.vector("v(inp)") - self.ng.vector("v(inn)")

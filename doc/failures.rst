@@ -86,14 +86,27 @@ cascode, the followers' collectors sit behind 25 ohm, and the TRK drivers
 pull down to a 0.2 V rail instead of ground, so that a low switch gate stays
 within 1.2 V of a held node at 1.4 V.
 
-9. The clock amplifier stalled the simulator at -40 C
------------------------------------------------------
+9. The clock amplifier stalled the simulator
+--------------------------------------------
 
-The sfdr bench at ss_cold stopped with "timestep too small" at 17 ns in a
-common-base kick transistor of the MUTE driver. Those devices conduct only in
-30 ps pulses and sit at zero current in between, where the HBT thermal node
-stalls. Self-heating is off in the six kick devices, whose mean power is a
-few microwatts.
+The sfdr bench at ss_cold, and the feedthrough and trim benches at ss_hot,
+stopped with "timestep too small" in the common-base kick transistors of the
+MUTE driver, each time at a corner of the bench's PULSE clock source. Those
+devices conduct only in 30 ps pulses. Self-heating is off in the six kick
+devices, whose mean power is a few microwatts, and the bench clock is now a
+tanh-edged source with 25 ps edges and no breakpoints; the feedthrough bench
+at ss_hot then ran through.
+
+11. The sampling instant drifted through the SFDR record
+--------------------------------------------------------
+
+With the clock running from a DC operating point, the clock amplifier's 1.1 V
+TRK rail sagged by 90 mV at ss_hot as its reference took the rail follower's
+base current, and the new 0.2 V pull-down rail charged up, both over some
+20 ns. The core's sampling edge moved by 56 ps across the 64 samples at
+ss_hot (sfdr 40.2 dB) and 17 ps at tt (48.4 dB). The SFDR record now starts
+30 ns after the clock, once the rails have settled, and the same benches gave
+51.4 dB at ss_hot and 57.2 dB at tt. The rail sag itself stays in the design.
 
 10. Blocks from their own benches, and what they missed
 ------------------------------------------------------
