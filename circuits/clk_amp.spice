@@ -43,11 +43,6 @@ XCRAILM   RAILMUTE GND                        cap_cmim     w=82u  l=82u         
 XRCLAMP   VCC      CLAMPREF GND               rsil         w=0.5u l=232u         $ 0.32 V PTAT below VCC
 XMCLAMP   CLAMPREF VBN      GND      GND      sg13_hv_nmos w=5u   l=0.5u  m=4    $ IREF
 XCCLAMP   CLAMPREF VCC                        cap_cmim     w=20u  l=20u          $ 0.6 pF
-* The input amplifier's mute pair must be off in track with its tail at
-* VCM - 1.2 V at 85 C, so MUTE low sits 0.68 V PTAT and one Vbe below VCC.
-XRCLOW    VCC      CLAMPLOW GND               rsil         w=0.5u l=493u         $ 0.68 V PTAT below VCC
-XMCLOW    CLAMPLOW VBN      GND      GND      sg13_hv_nmos w=5u   l=0.5u  m=4    $ IREF
-XCCLOW    CLAMPLOW VCC                        cap_cmim     w=20u  l=20u          $ 0.6 pF
 XRMTOP    VCC      MUTETOP  GND               rsil         w=2u   l=34u          $ 0.3 V drop from the clamp currents
 XCMTOP    MUTETOP  GND                        cap_cmim     w=50u  l=50u          $ 3.75 pF
 XMREST    GATEREST GATEREST MUTETOP  MUTETOP  sg13_lv_pmos w=16u  l=0.13u ng=4   $ 1.6 uA/um sets the pull-up rest at threshold
@@ -67,11 +62,11 @@ XCBASE    BASEREF  GND                        cap_cmim     w=30u  l=30u         
 
 * Followers and a 0.69 divider put the converter gates between 0.85 and 1.05 V
 * at every corner, where a plain PTAT shift cannot cover both VCC ends.
-XQSHIFTP  LIMTOP   LIMP     FOLLOWP  GND      npn13G2v     Nx=1 le=1u            $ 0.15 mA divider load, 1.55 V Vce at 2.625 V
+XQSHIFTP  LIMTOP   LIMP     FOLLOWP  GND      npn13G2      Nx=1                  $ 0.15 mA divider load
 XRDIVTP   FOLLOWP  CONVINP  GND               rppd         w=0.5u l=5.8u         $ 3.1 kohm
 XRDIVBP   CONVINP  GND      GND               rppd         w=0.5u l=13.2u        $ 6.9 kohm
 XCDIVP    FOLLOWP  CONVINP                    cap_cmim     w=4.2u l=4.2u         $ 26 fF compensates the gate load
-XQSHIFTN  LIMTOP   LIMN     FOLLOWN  GND      npn13G2v     Nx=1 le=1u            $ 0.15 mA divider load, 1.55 V Vce at 2.625 V
+XQSHIFTN  LIMTOP   LIMN     FOLLOWN  GND      npn13G2      Nx=1                  $ 0.15 mA divider load
 XRDIVTN   FOLLOWN  CONVINN  GND               rppd         w=0.5u l=5.8u         $ 3.1 kohm
 XRDIVBN   CONVINN  GND      GND               rppd         w=0.5u l=13.2u        $ 6.9 kohm
 XCDIVN    FOLLOWN  CONVINN                    cap_cmim     w=4.2u l=4.2u         $ 26 fF compensates the gate load
@@ -180,7 +175,7 @@ XCGEMITP  KICKN    GEMITP                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITP  KICKN    GEMITP   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPP  MUTETOP  CLAMPREF PGATEP   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEP low clamp
-XQLOWP    MUTETOP  CLAMPLOW MUTEP    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.6 V
+XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
 Cwire_MUTEP MUTEP  GND      10f                                                  $ wire load
 
 * MUTEN fall, kicked by KICKN
@@ -197,7 +192,7 @@ XCGEMITN  KICKP    GEMITN                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITN  KICKP    GEMITN   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPN  MUTETOP  CLAMPREF PGATEN   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEN low clamp
-XQLOWN    MUTETOP  CLAMPLOW MUTEN    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.6 V
+XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
 Cwire_MUTEN MUTEN  GND      10f                                                  $ wire load
 
 .ends clk_amp

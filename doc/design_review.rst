@@ -100,33 +100,36 @@ corner named.
    * - C1
      - Follower capacitance mismatch leaves a held offset of about 1.5 mV
        sigma that the track-mode offset search cannot see.
-     - Held; the held offset is not visible on the track-mode operating
-       point by construction.
-     - The trim procedure keeps the track-mode search, then corrects the
-       offset code once by the held offset that the confirming transient
-       measures, and confirms again. Covered by offset_after_trim (5 seeds).
+     - Held; the track-mode search cannot see the held offset by
+       construction, and the held gain differed from the tracked one by 0.6
+       to 1.1 % at tt as well.
+     - The trim bench keeps the track-mode searches, then corrects both codes
+       from the confirming transient, at most twice, and confirms again.
+       Covered by offset_after_trim and gain_after_trim (5 seeds, 4 corners).
    * - C2
      - Muting the ia together with the sampling edge removes part of the
        signal being held.
-     - Held at +0.2 V DC in: held over tracked difference 0.985 with MUTE
-       and TRK together, 0.983 with MUTE 5 ps ahead, 0.992 with MUTE 40 ps
-       behind (tt, C_X 55 fF).
-     - clk_amp delays every MUTE edge 30 to 50 ps behind its TRK edge.
-       Covered by gain_after_trim and function.
+     - Held at +0.2 V DC in (ia and th_core, bench clocks, tt, C_X 55 fF):
+       held over tracked difference 0.985 with MUTE and TRK together, 0.983
+       with MUTE 5 ps ahead, 0.992 with MUTE 40 ps behind.
+     - clk_amp delays every MUTE edge behind its TRK edge. Covered by
+       gain_after_trim and function.
    * - C3
      - The common-mode hold step was left out of the level plan and could
        take the oa out of range.
      - Held in kind, smaller in size: both H nodes step down by 33 mV at tt,
-       50 mV at ss_hot and 26 mV at ss_cold, not 0.12 V. With the oa pair of
-       npn13G2 the step would still take Vce to 1.57 V at ss_cold.
-     - The oa is specified for a 0.15 V step, and its pair is npn13G2v.
-       Covered by the levels bench oa_tail_margin_v and the vce bench.
+       50 mV at ss_hot and 26 mV at ss_cold (same bench), not 0.12 V. With
+       an oa pair of npn13G2 the step took Vce to 1.57 V at ss_cold.
+     - The oa is specified for a 0.15 V step and its pair is npn13G2v.
+       Covered by the levels rows oa_tail_margin and oa_bc_track_margin and
+       by the vce bench.
    * - C4
      - Unmuting early does not raise A, so H dips by over 0.2 V at each
-       track edge.
-     - Held for the dip, not for its depth: H dips 0.21 V at ss_hot, to
-       0.44 V, above the 0.40 V that the tail and switch need. The follower
-       npn13G2v limit of 2.0 V was printed but gated by no row.
-     - The dip stays as it is and is held by the levels bench row
-       h_dip_margin_v. The vce bench row vce_v_max_v now gates the 2.0 V
-       follower limit.
+       track edge, and the follower passes 2.0 V collector-emitter.
+     - Held for the dip, not for its depth: H dipped 0.21 V at ss_hot, to
+       0.44 V (same bench). In the whole macro the follower reached 2.003 V
+       at tt and 2.625 V during the dip, a limit no row gated.
+     - The followers' collectors sit behind 25 ohm, which the dip current
+       drops across, and the project's rows h_dip_margin (lowest H during
+       the edge, every corner) and vce_follower (npn13G2v at most 2.0 V) gate
+       both. The dump branch that the case suggests is not built.

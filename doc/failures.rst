@@ -118,3 +118,15 @@ MUTE needed 9 to 11 mA for a 40 ps edge, so the MUTE and TRK drivers are
 CMOS stages on 1.1 V rails with charge-kick transistors. The clock
 amplifier's delay is 270 to 410 ps, so every bench reads the core's own
 sampling edges from the switch-gate waveform instead of assuming them.
+
+12. A lower MUTE level broke the operating point
+------------------------------------------------
+
+MUTE low sits 1.25 V below VCC, and at 85 C the ia tail is only about 0.8 V
+lower, so the mute pair leaks in track and the held offset after trim reached
+1.7 to 6.7 mV at ss_hot. MUTE low was moved to 0.68 V x T/300 K and one Vbe
+below VCC by a second clamp reference: the offset after trim at ss_hot fell
+to 0.65 mV at most, but the whole-macro operating point then failed at
+ss_hot in most benches ("timestep too small" in the clock input pair) and in
+one trim run at tt. The change was taken back; the leak stays open in the
+pending list.

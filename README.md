@@ -34,12 +34,48 @@ The macro has the following pins.
 ## 2. Results
 
 The table gives the typical-corner figure of every row (tt, 2.5 V, 27 C, except where the row sets its own
-temperature or supply), from the schematic. RESULTS_RUN
+temperature or supply), from the schematic. The figures come from a whole `signoff run signoff/cachet_track.toml` of the circuits of commit f0b0721 on
+2026-12-19, which CI repeats on every landing; `build/signoff/cachet_track/spec/values.csv` holds every
+corner's figure after such a run. The trim rows take the worst of five mismatch seeds.
 
-RESULTS_TABLE
+| Row | Limit | tt figure | Met at every corner |
+|---|---|---|---|
+| sfdr, 484.4 MHz at -1 dBFS | at least 50 dB | 57.2 dB | no: 49.85 dB at ss_cold |
+| sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 56.9 dB | yes: 51.1 dB at worst |
+| noise, at 85 C | at most 300 uVrms | 198.9 uVrms | yes: 204.2 uVrms at worst |
+| feedthrough, 980 MHz | at most -45 dB | -90.0 dB | yes: -75.8 dB at worst |
+| step | at most 0.2 % | 0.85 % | no: 1.49 % at ss_hot |
+| offset_after_trim | at most 1.5 mV | 0.22 mV | no: 6.7 mV at ss_hot |
+| gain_after_trim | at most 1 % | 0.26 % | no: 4.8 % at ss_hot |
+| offset_before_trim (reported) | none | 4.65 mV | 9.8 mV at worst |
+| power, tt only | at most 90 mW | 81.8 mW | (tt only) |
+| vce, npn13G2 at 2.625 V | at most 1.5 V | 1.48 V | no: 1.55 V at ss_hot |
+| function_typical | at most 5 % | 0.55 % | (tt only) |
+| function | at most 5 % | 0.55 % | yes: 1.96 % at worst |
+| model_agreement | at most 3 dB | not built | no bench yet |
 
-Every row is also run at ss_hot, ss_cold and ff_cold; the rows still missed there are listed in
-`signoff/pending` with their figures.
+The noise figure is an estimate, as ngspice has no periodic noise analysis: it is the .noise of the
+track path from 1 MHz to 10 GHz with noiseless source resistors, referred to the input by the low-frequency
+gain, plus the kT/C of the hold capacitors. The sfdr, feedthrough, step and sfdr_second_nyquist rows name the
+extracted core; until th_core is drawn they run on its schematic.
+
+The project's own rows hold the level plan and the device limits that the specification's rows do not.
+
+| Row | Limit | tt figure | Met at every corner |
+|---|---|---|---|
+| vce_follower, npn13G2v at 2.625 V | at most 2.0 V | 1.985 V | yes: 1.991 V at worst |
+| vbe_reverse, at 2.625 V | at most 1.0 V | 0.35 V | yes |
+| lv_terminal, at 2.625 V | at most 1.2 V | 1.37 V | no: 1.50 V at ss_cold |
+| h_dip_margin | at least 0 V | 0.20 V | yes: 0.086 V at ss_hot |
+| h_margin, tail_margin, ia_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.11 V and up | yes |
+| pmos_margin | at least 0 V | 0.17 V | no: -15 mV at ss_cold |
+| oa_bc_track_margin | at least 0 V | 0.078 V | no: -35 mV at ss_hot |
+| follower_hold_margin | at least 0 V | 0.038 V | no: -0.136 V at ss_cold |
+
+Every row is run at tt, ss_hot, ss_cold and ff_cold. The rows still missed are listed in `signoff/pending`
+with their figures and causes, and `signoff/attempts` records what was tried for them. The core samples 280
+to 410 ps after the clock pins (the clock amplifier's delay), which the function bench prints as
+aperture_delay_ps.
 
 ## 3. Use
 
