@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from cachet_measure.held import held_samples, hold_windows
+from cachet_measure.held import edge_times, held_samples, hold_windows
 from cachet_measure.wrdata import read_wrdata, require
 
 FULL_SCALE_OUT = 0.8          # differential volts peak to peak
@@ -34,6 +34,14 @@ def main():
     print(f"gain = {gain:.5f}")
     print(f"offset_out_mv = {1e3 * offset:.3f}")
     print(f"aperture_delay_ps = {1e12 * np.median(starts - np.round(starts * 1e9) * 1e-9):.1f}")
+
+    # switch-gate rise time, 10 to 90 % of the gate swing, after warm-up
+    settled = time > FIRST_SAMPLE
+    low, high = np.percentile(gate[settled], [2, 98])
+    rise10 = edge_times(time[settled], gate[settled], low + 0.1 * (high - low), rising=True)
+    rise90 = edge_times(time[settled], gate[settled], low + 0.9 * (high - low), rising=True)
+    count = min(rise10.size, rise90.size)
+    print(f"gate_rise_ps = {1e12 * np.median(rise90[-count:] - rise10[-count:]):.1f}")
 
 
 if __name__ == "__main__":

@@ -118,6 +118,13 @@ MUTE needed 9 to 11 mA for a 40 ps edge, so the MUTE and TRK drivers are
 CMOS stages on 1.1 V rails with charge-kick transistors. The clock
 amplifier's delay is 270 to 410 ps, so every bench reads the core's own
 sampling edges from the switch-gate waveform instead of assuming them.
+Block targets that the clock amplifier's own bench still misses: TRK edges of
+36 ps at ss_hot against 30 ps (the function bench prints the loaded edge as
+gate_rise_ps, 50 ps in an earlier ss_hot run), MUTE rise edges of 44 to 51 ps
+at the slow corners against 40 ps, and the VCM output impedance of 2.2 to
+2.9 kohm against about 2 kohm. The clock input pair and the level converters
+are single instances, as they switch fully and their mismatch only moves the
+edge by picoseconds.
 
 12. A lower MUTE level broke the operating point
 ------------------------------------------------
