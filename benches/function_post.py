@@ -35,13 +35,20 @@ def main():
     print(f"offset_out_mv = {1e3 * offset:.3f}")
     print(f"aperture_delay_ps = {1e12 * np.median(starts - np.round(starts * 1e9) * 1e-9):.1f}")
 
-    # switch-gate rise time, 10 to 90 % of the gate swing, after warm-up
+    # switch-gate rise time, 10 to 90 % of the gate swing, after warm-up; each
+    # 90 % crossing pairs with the last 10 % crossing before it
     settled = time > FIRST_SAMPLE
-    low, high = np.percentile(gate[settled], [2, 98])
+    # the levels are the medians of each half, as the rail creeps and the gate
+    # overshoots before it falls
+    middle = 0.5 * (gate[settled].min() + gate[settled].max())
+    low = np.median(gate[settled][gate[settled] < middle])
+    high = np.median(gate[settled][gate[settled] >= middle])
     rise10 = edge_times(time[settled], gate[settled], low + 0.1 * (high - low), rising=True)
     rise90 = edge_times(time[settled], gate[settled], low + 0.9 * (high - low), rising=True)
-    count = min(rise10.size, rise90.size)
-    print(f"gate_rise_ps = {1e12 * np.median(rise90[-count:] - rise10[-count:]):.1f}")
+    rises = [top - rise10[rise10 < top][-1] for top in rise90 if np.any(rise10 < top)]
+    if not rises:
+        raise SystemExit("function.txt holds no complete rising edge of the switch gate")
+    print(f"gate_rise_ps = {1e12 * np.median(rises):.1f}")
 
 
 if __name__ == "__main__":

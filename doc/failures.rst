@@ -119,8 +119,9 @@ CMOS stages on 1.1 V rails with charge-kick transistors. The clock
 amplifier's delay is 270 to 410 ps, so every bench reads the core's own
 sampling edges from the switch-gate waveform instead of assuming them.
 Block targets that the clock amplifier's own bench still misses: TRK edges of
-36 ps at ss_hot against 30 ps (the function bench prints the loaded edge as
-gate_rise_ps, 50 ps in an earlier ss_hot run), MUTE rise edges of 44 to 51 ps
+36 ps at ss_hot against 30 ps (in the whole macro the function bench prints
+the loaded edge as gate_rise_ps: 34.9 ps at ss_hot and 29.4 ps at ss_cold in
+the sign-off run of these circuits), MUTE rise edges of 44 to 51 ps
 at the slow corners against 40 ps, and the VCM output impedance of 2.2 to
 2.9 kohm against about 2 kohm. The clock input pair and the level converters
 are single instances, as they switch fully and their mismatch only moves the
