@@ -11,11 +11,13 @@ from cachet_measure import MeasureError, device_extremes, largest_terminal_volta
 from cachet_measure.netlist import Device, flatten, mos_table, npn_table, terminal_waveforms
 from cachet_measure.rawfile import read_raw
 
-# names_hier.raw was written by ngspice 45 from names_hier.sp (save all, DC sweep
+# names_hier.raw is written by ngspice at test time from names_hier.sp (save all, DC sweep
 # of vc over 1.0, 1.1 and 1.2 V with vb = 0.8 V, ve = 0.2 V, vsub = 0.3 V)
+from raw_cases import RAW as RAW_FOLDER
+
 CASES = Path(__file__).parent / "cases"
 DECK = CASES / "names_hier.sp"
-RAW = CASES / "names_hier.raw"
+RAW = RAW_FOLDER / "names_hier.raw"
 
 HIER_DEVICES = [
     Device("x1.xpair.xqa", "npn13g2", {"c": "vc", "b": "vb", "e": "ve", "bn": "0"}),

@@ -10,9 +10,10 @@ import pytest
 from cachet_measure import MeasureError
 from cachet_measure.rawfile import read_raw
 
-# Raw files were written by ngspice 45 from raw_divider.sp and raw_plots.sp, a
-# 0 to 1 V ramp over 1 ns into a 1 kohm over 3 kohm divider
-CASES = Path(__file__).parent / "cases"
+from raw_cases import RAW as CASES
+
+# The raw files are written by ngspice at test time from raw_divider.sp and
+# raw_plots.sp, a 0 to 1 V ramp over 1 ns into a 1 kohm over 3 kohm divider
 NAMES = ["time", "v(in)", "v(mid)", "i(v1)"]
 DC_NAMES = ["v(v-sweep)", "v(in)", "v(mid)", "i(v1)"]
 
