@@ -115,35 +115,35 @@ XMDP2 VDAC DPD VCC VCC sg13_hv_pmos w=12u l=0.5u
 XMDD  VDAC VDAC GND GND sg13_hv_nmos w=2u l=8u m=16
 * A bit at 1 sinks its current from AN, so a higher code raises AP - AN.
 XMDC0 DS0 VDAC GND GND sg13_hv_nmos w=2u l=8u m=1
-XMDA0 AN OFS0 DS0 GND sg13_hv_nmos w=1u l=0.45u
-XMDB0 AP OFSB0 DS0 GND sg13_hv_nmos w=1u l=0.45u
-XMIP0 OFSB0 OFS0 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN0 OFSB0 OFS0 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA0 AN OFS0 DS0 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB0 AP OFSB0 DS0 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP0 OFSB0 OFS0 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN0 OFSB0 OFS0 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 XMDC1 DS1 VDAC GND GND sg13_hv_nmos w=2u l=8u m=2
-XMDA1 AN OFS1 DS1 GND sg13_hv_nmos w=1u l=0.45u
-XMDB1 AP OFSB1 DS1 GND sg13_hv_nmos w=1u l=0.45u
-XMIP1 OFSB1 OFS1 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN1 OFSB1 OFS1 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA1 AN OFS1 DS1 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB1 AP OFSB1 DS1 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP1 OFSB1 OFS1 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN1 OFSB1 OFS1 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 XMDC2 DS2 VDAC GND GND sg13_hv_nmos w=2u l=8u m=4
-XMDA2 AN OFS2 DS2 GND sg13_hv_nmos w=1u l=0.45u
-XMDB2 AP OFSB2 DS2 GND sg13_hv_nmos w=1u l=0.45u
-XMIP2 OFSB2 OFS2 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN2 OFSB2 OFS2 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA2 AN OFS2 DS2 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB2 AP OFSB2 DS2 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP2 OFSB2 OFS2 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN2 OFSB2 OFS2 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 XMDC3 DS3 VDAC GND GND sg13_hv_nmos w=2u l=8u m=8
-XMDA3 AN OFS3 DS3 GND sg13_hv_nmos w=1u l=0.45u
-XMDB3 AP OFSB3 DS3 GND sg13_hv_nmos w=1u l=0.45u
-XMIP3 OFSB3 OFS3 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN3 OFSB3 OFS3 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA3 AN OFS3 DS3 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB3 AP OFSB3 DS3 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP3 OFSB3 OFS3 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN3 OFSB3 OFS3 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 XMDC4 DS4 VDAC GND GND sg13_hv_nmos w=2u l=8u m=16
-XMDA4 AN OFS4 DS4 GND sg13_hv_nmos w=1u l=0.45u
-XMDB4 AP OFSB4 DS4 GND sg13_hv_nmos w=1u l=0.45u
-XMIP4 OFSB4 OFS4 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN4 OFSB4 OFS4 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA4 AN OFS4 DS4 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB4 AP OFSB4 DS4 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP4 OFSB4 OFS4 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN4 OFSB4 OFS4 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 XMDC5 DS5 VDAC GND GND sg13_hv_nmos w=2u l=8u m=32
-XMDA5 AN OFS5 DS5 GND sg13_hv_nmos w=1u l=0.45u
-XMDB5 AP OFSB5 DS5 GND sg13_hv_nmos w=1u l=0.45u
-XMIP5 OFSB5 OFS5 VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMIN5 OFSB5 OFS5 GND GND sg13_hv_nmos w=0.5u l=0.45u
+XMDA5 AN OFS5 DS5 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMDB5 AP OFSB5 DS5 GND sg13_hv_nmos w=1u l=0.45u ; steers at most 50 uA, minimum hv size
+XMIP5 OFSB5 OFS5 VCC VCC sg13_hv_pmos w=1u l=0.45u ; code inverter, hv because the pins swing to VCC
+XMIN5 OFSB5 OFS5 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because the pins swing to VCC
 
 * ------------------------------------------------------------------------------
 * Clamp reference
