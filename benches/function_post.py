@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
+import function_levels
 from cachet_measure.held import edge_times, held_samples, hold_windows
+from cachet_measure.stimulus import check_applied
 from cachet_measure.wrdata import read_wrdata, require
 
 FULL_SCALE_OUT = 0.8          # differential volts peak to peak
@@ -28,6 +30,13 @@ def main():
         raise SystemExit(f"function.txt holds {starts.size} judged holds, {SAMPLES} expected")
     vin = held_samples(time, inp - inn, starts, INPUT_GUARD)
     vout = held_samples(time, outp - outn, ends, OUTPUT_GUARD)
+
+    # applied levels against the deck's own sequence, at the largest one
+    corners = np.array(function_levels.points())
+    intended = np.interp(starts - INPUT_GUARD, corners[:, 0], corners[:, 1])
+    largest = int(np.argmax(np.abs(intended)))
+    check_applied("the largest level", vin[largest], intended[largest])
+    print(f"pin_peak_v = {vin[largest]:.5f}")
     error = vout - 2.0 * vin
     gain, offset = np.polyfit(vin, vout, 1)
     print(f"error_pct = {100 * np.max(np.abs(error)) / FULL_SCALE_OUT:.4f}")

@@ -21,10 +21,14 @@ Vlevel level 0 DC 0 PWL(0 -0.2 3.6n -0.2 3.62n 0.2)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* drive calibration: pin difference equal to v(level)
+* drive calibration from the pin change that vcal makes, so that the level's
+* own value at time zero does not enter
+op
+let pins_zero = v(inp) - v(inn)
+set pins_zero = $&pins_zero
 alter vcal dc=0.05
 op
-let drive_scale = 0.05 / (v(inp) - v(inn))
+let drive_scale = 0.05 / (v(inp) - v(inn) - $pins_zero)
 alterparam drive = $&drive_scale
 alter vcal dc=0
 reset

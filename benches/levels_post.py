@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from cachet_measure.held import held_samples, hold_windows
+from cachet_measure.stimulus import check_applied
 from cachet_measure.wrdata import read_wrdata, require
 
 # ------------------------------------------------------------------------------
@@ -27,6 +28,7 @@ GATE_LEVEL = 0.55             # mid swing of the core's switch gates
 HOLD_GUARD = 10e-12           # hold levels read just before the track edge
 DIP_WINDOW = 250e-12          # after each track edge
 FIRST_HOLD = 1.2e-9           # holds after the first, which starts from power-up
+SWEEP_END = 0.2               # differential volts at the pins, both signs
 
 
 def main():
@@ -37,6 +39,10 @@ def main():
         "v(vccm)", "v(inp)", "v(inn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.hp)", "v(xdut.hn)",
         "v(xdut.xth_core.tailp)", "v(xdut.xth_core.tailn)", "v(xdut.xoa.sp)", "v(xdut.xoa.sn)",
         "v(xdut.xoa.tail)", "v(outp)", "v(outn)"])
+    check_applied("the sweep's low end", inp[0] - inn[0], -SWEEP_END)
+    check_applied("the sweep's high end", inp[-1] - inn[-1], SWEEP_END)
+    print(f"pin_low_v = {inp[0] - inn[0]:.5f}")
+    print(f"pin_high_v = {inp[-1] - inn[-1]:.5f}")
     tran = read_wrdata(os.path.join(folder, "levels_tran.txt"))
     time, inp_t, inn_t, ap_t, an_t, hp_t, hn_t, gate = require(tran, [
         "time", "v(inp)", "v(inn)", "v(xdut.ap)", "v(xdut.an)", "v(xdut.hp)", "v(xdut.hn)", "v(xdut.trkp)"])

@@ -18,14 +18,6 @@ Vlevel level 0 DC 0 AC 1
 
 .control
 set num_threads=1
-* drive calibration: pin difference equal to v(level)
-alter vcal dc=0.05
-op
-let drive_scale = 0.05 / (v(inp) - v(inn))
-alterparam drive = $&drive_scale
-alter vcal dc=0
-reset
-
 op
 ac lin 1 1e6 1e6
 let gain_in = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))

@@ -15,14 +15,18 @@ step bench: full-scale steps both ways, held value at the next sample
 * ------------------------------------------------------------------------------
 * -0.2 V to +0.2 V differential at the pins, then back, each 50 ps after the
 * core's own hold-to-track edge; the times are set once that edge is measured.
-Vlevel level 0 PWL(0 -0.2 3.55n -0.2 3.57n 0.2 7.55n 0.2 7.57n -0.2)
+Vlevel level 0 DC 0 PWL(0 -0.2 3.55n -0.2 3.57n 0.2 7.55n 0.2 7.57n -0.2)
 
 .control
 set num_threads=1
-* drive calibration: pin difference equal to v(level)
+* drive calibration from the pin change that vcal makes, so that the level's
+* own value at time zero does not enter
+op
+let pins_zero = v(inp) - v(inn)
+set pins_zero = $&pins_zero
 alter vcal dc=0.05
 op
-let drive_scale = 0.05 / (v(inp) - v(inn))
+let drive_scale = 0.05 / (v(inp) - v(inn) - $pins_zero)
 alterparam drive = $&drive_scale
 alter vcal dc=0
 reset
@@ -37,10 +41,10 @@ let down = up + 4e-9
 let down_end = down + 20e-12
 alter @vlevel[pwl] = [ 0 -0.2 $&up -0.2 $&up_end 0.2 $&down 0.2 $&down_end -0.2 ]
 
-save v(outp) v(outn) v(xdut.trkp)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.trkp)
 tran 2p 12.2n
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt v(outp) v(outn) v(xdut.trkp)
+wrdata step.txt v(inp) v(inn) v(outp) v(outn) v(xdut.trkp)
 .endc
 .end

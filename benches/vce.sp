@@ -10,14 +10,18 @@ vce bench: largest transistor voltages over a clocked full-scale transient
 .param gain4=0 gain3=0 gain2=0 gain1=0 gain0=0
 
 * 980 MHz at full scale, 0.2 V peak differential at the pins
-Vlevel level 0 SIN(0 0.2 980e6)
+Vlevel level 0 DC 0 SIN(0 0.2 980e6)
 
 .control
 set num_threads=1
-* drive calibration: pin difference equal to v(level)
+* drive calibration from the pin change that vcal makes, so that the level's
+* own value at time zero does not enter
+op
+let pins_zero = v(inp) - v(inn)
+set pins_zero = $&pins_zero
 alter vcal dc=0.05
 op
-let drive_scale = 0.05 / (v(inp) - v(inn))
+let drive_scale = 0.05 / (v(inp) - v(inn) - $pins_zero)
 alterparam drive = $&drive_scale
 alter vcal dc=0
 reset

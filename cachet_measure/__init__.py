@@ -8,6 +8,7 @@ from .held import edge_times, held_samples, hold_windows
 from .noise import integrated_rms, ktc_input_rms, total_input_noise_uvrms
 from .spectrum import coherent_spectrum, sfdr_db, tone_bin
 from .step import settling_error_pct
+from .stimulus import applied_error_pct, check_applied
 from .trim import TrimResult, search_gain_code, search_offset_code
 from .vce import DeviceExtremes, Extreme, TerminalExtreme, device_extremes, largest_terminal_voltage
 from .wrdata import read_wrdata, require
@@ -18,6 +19,8 @@ __all__ = [
     "MeasureError",
     "TerminalExtreme",
     "TrimResult",
+    "applied_error_pct",
+    "check_applied",
     "coherent_spectrum",
     "device_extremes",
     "feedthrough_db",
