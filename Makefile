@@ -4,13 +4,15 @@
 
 PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := function power step feedthrough noise vce sfdr sfdr2 trim levels
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist test pytest signoff typical clean
+.PHONY: all netlist gds png test pytest signoff typical clean
 
-all: netlist
+all: netlist gds
 
 # ------------------------------------------------------------------------------
 # Top-level netlist from the schematic
@@ -29,6 +31,26 @@ netlist/cachet_track.spice: xschem/cachet_track.sch $(wildcard xschem/*.sym)
 	  tail -n +2 build/xschem/cachet_track.spice; } > $@
 
 # ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+
+gds: build/gds/th_core.gds
+
+# PYTHON_EXE is the Python with the klayout module, which runs the kit's PCells.
+# Magic may stop part way without an exit status, so an old GDS is removed first.
+build/gds/th_core.gds: layout/th_core.tcl
+	mkdir -p build/gds
+	rm -f $@
+	PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole -rcfile $(MAGICRC) layout/th_core.tcl \
+		< /dev/null > build/gds/th_core.log 2>&1 || { tail -20 build/gds/th_core.log; exit 1; }
+	test -s $@
+
+png: doc/th_core_layout.png
+
+doc/th_core_layout.png: build/gds/th_core.gds layout/th_core_png.py
+	$(PYTHON_EXE) layout/th_core_png.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -42,7 +64,7 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist
+signoff: netlist gds
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

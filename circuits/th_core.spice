@@ -40,13 +40,41 @@ XRCFN VCC VCFN GND rsil w=4u l=13u
 * ------------------------------------------------------------------------------
 * Hold and cross-coupled capacitors
 * ------------------------------------------------------------------------------
-* 387 fF at typ: kT/C and the 40 ps track pole
-XCHP HP GND cap_cmim w=16u l=16u
-XCHN HN GND cap_cmim w=16u l=16u
-* 60 fF, equal to the off follower's base-emitter capacitance, which
-* nulls the held gain error at tt
-XCXP HP AN cap_cmim w=6.25u l=6.25u
-XCXN HN AP cap_cmim w=6.25u l=6.25u
+* One 4.4 um unit (29.7 fF at typ) for both arrays, each unit its own
+* instance so that each draws its own mismatch, as the drawn arrays are.
+* 13 units per side, 387 fF: kT/C and the 40 ps track pole
+XCHP1  HP GND cap_cmim w=4.4u l=4.4u
+XCHP2  HP GND cap_cmim w=4.4u l=4.4u
+XCHP3  HP GND cap_cmim w=4.4u l=4.4u
+XCHP4  HP GND cap_cmim w=4.4u l=4.4u
+XCHP5  HP GND cap_cmim w=4.4u l=4.4u
+XCHP6  HP GND cap_cmim w=4.4u l=4.4u
+XCHP7  HP GND cap_cmim w=4.4u l=4.4u
+XCHP8  HP GND cap_cmim w=4.4u l=4.4u
+XCHP9  HP GND cap_cmim w=4.4u l=4.4u
+XCHP10 HP GND cap_cmim w=4.4u l=4.4u
+XCHP11 HP GND cap_cmim w=4.4u l=4.4u
+XCHP12 HP GND cap_cmim w=4.4u l=4.4u
+XCHP13 HP GND cap_cmim w=4.4u l=4.4u
+XCHN1  HN GND cap_cmim w=4.4u l=4.4u
+XCHN2  HN GND cap_cmim w=4.4u l=4.4u
+XCHN3  HN GND cap_cmim w=4.4u l=4.4u
+XCHN4  HN GND cap_cmim w=4.4u l=4.4u
+XCHN5  HN GND cap_cmim w=4.4u l=4.4u
+XCHN6  HN GND cap_cmim w=4.4u l=4.4u
+XCHN7  HN GND cap_cmim w=4.4u l=4.4u
+XCHN8  HN GND cap_cmim w=4.4u l=4.4u
+XCHN9  HN GND cap_cmim w=4.4u l=4.4u
+XCHN10 HN GND cap_cmim w=4.4u l=4.4u
+XCHN11 HN GND cap_cmim w=4.4u l=4.4u
+XCHN12 HN GND cap_cmim w=4.4u l=4.4u
+XCHN13 HN GND cap_cmim w=4.4u l=4.4u
+* 2 units per side, 60 fF, equal to the off follower's base-emitter
+* capacitance, which nulls the held gain error
+XCXP1 HP AN cap_cmim w=4.4u l=4.4u
+XCXP2 HP AN cap_cmim w=4.4u l=4.4u
+XCXN1 HN AP cap_cmim w=4.4u l=4.4u
+XCXN2 HN AP cap_cmim w=4.4u l=4.4u
 
 * ------------------------------------------------------------------------------
 * Tail steering, P side
@@ -100,11 +128,5 @@ XQCN5 VRAIL VCL AN GND npn13G2 Nx=1
 XQCN6 VRAIL VCL AN GND npn13G2 Nx=1
 XQCN7 VRAIL VCL AN GND npn13G2 Nx=1
 XQCN8 VRAIL VCL AN GND npn13G2 Nx=1
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-Cwire_TAILP TAILP GND 5f  ; wire load
-Cwire_TAILN TAILN GND 5f  ; wire load
 
 .ends th_core
