@@ -16,6 +16,13 @@ noise bench: track-mode output noise referred to the input, plus hold kT/C
 * differential AC input at the pins' level
 Vlevel level 0 DC 0 AC 1
 
+* Two reference units give this corner's cap_cmim area and edge terms, from
+* which the post script sizes the hold capacitors as the netlist draws them.
+XCREF_LARGE cref_large 0 cap_cmim w=20u l=20u
+XCREF_SMALL cref_small 0 cap_cmim w=5u l=5u
+Vcref_large cref_large 0 0
+Vcref_small cref_small 0 0
+
 .control
 set num_threads=1
 op
@@ -26,8 +33,10 @@ let gain_in_r = real(gain_in)
 let gain_hold_r = real(gain_hold)
 echo "gain_lf = $&gain_in_r"
 echo "gain_to_hold = $&gain_hold_r"
-let c_hold = 1e15 * @c.xdut.xth_core.xchp.c1[capacitance]
-echo "c_hold_ff = $&c_hold"
+let c_ref_large = @c.xcref_large.c1[capacitance]
+let c_ref_small = @c.xcref_small.c1[capacitance]
+echo "c_ref_large = $&c_ref_large"
+echo "c_ref_small = $&c_ref_small"
 noise v(outp, outn) Vlevel dec 20 1e6 1e10
 setplot previous
 set wr_singlescale

@@ -5,7 +5,8 @@
 from .checks import MeasureError
 from .feedthrough import feedthrough_db, tone_amplitude
 from .held import edge_times, held_samples, hold_windows
-from .noise import integrated_rms, ktc_input_rms, total_input_noise_uvrms
+from .noise import (cmim_coefficients, hold_capacitance, integrated_rms, ktc_input_rms, spice_number,
+                    total_input_noise_uvrms)
 from .spectrum import coherent_spectrum, sfdr_db, tone_bin
 from .step import settling_error_pct
 from .stimulus import applied_error_pct, check_applied
@@ -20,12 +21,14 @@ __all__ = [
     "TerminalExtreme",
     "TrimResult",
     "applied_error_pct",
+    "cmim_coefficients",
     "check_applied",
     "coherent_spectrum",
     "device_extremes",
     "feedthrough_db",
     "edge_times",
     "held_samples",
+    "hold_capacitance",
     "hold_windows",
     "integrated_rms",
     "ktc_input_rms",
@@ -35,6 +38,7 @@ __all__ = [
     "search_gain_code",
     "search_offset_code",
     "settling_error_pct",
+    "spice_number",
     "sfdr_db",
     "tone_amplitude",
     "tone_bin",

@@ -46,6 +46,14 @@ class _Instance(NamedTuple):
     nodes: tuple
     model: str
     where: str
+    parameters: dict
+
+
+class Capacitor(NamedTuple):
+    path: str
+    plus: str
+    minus: str
+    parameters: dict
 
 
 class _Subcircuit(NamedTuple):
@@ -103,6 +111,11 @@ def _tokens(text):
     return re.findall(r"(?:\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s{'\"])+", text)
 
 
+def _parameters(tokens):
+    """The name=value fields of a line, as written."""
+    return dict(token.split("=", 1) for token in tokens if "=" in token and not token.startswith("="))
+
+
 def _connections(tokens, where, what):
     """Nodes and name of an X or .subckt line, dropping its parameters."""
     fields = []
@@ -147,7 +160,7 @@ def _read(paths):
                 global_nets.update(tokens[1:])
             elif keyword.startswith("x"):
                 nodes, model = _connections(tokens, where, "instance")
-                instance = _Instance(keyword, nodes, model, where)
+                instance = _Instance(keyword, nodes, model, where, _parameters(tokens))
                 (top if current is None else current.instances).append(instance)
         if current is not None:
             raise MeasureError(f"{current.where} .subckt {current.name} has no .ends")
@@ -179,6 +192,21 @@ def flatten(paths, top_instances=None):
     The first path is the deck, whose first line is its title as in ngspice; the
     others are read as included files. .lib and .include lines are not followed.
     """
+    return _flatten(paths, top_instances, None)
+
+
+def flatten_capacitors(paths, top_instances=None):
+    """The cap_cmim instances under the top-level X lines, with their nets and sizes as written."""
+    capacitors = []
+    _flatten(paths, top_instances, capacitors)
+    for capacitor in capacitors:
+        for name in ("w", "l"):
+            if name not in capacitor.parameters:
+                raise MeasureError(f"cap_cmim {capacitor.path} has no {name}")
+    return capacitors
+
+
+def _flatten(paths, top_instances, capacitors):
     if paths is None:
         raise MeasureError("netlist paths are missing")
     if isinstance(paths, (str, bytes, os.PathLike)):
@@ -206,7 +234,7 @@ def flatten(paths, top_instances=None):
 
     devices = []
     for instance in top:
-        _expand(instance, "", top_net, subcircuits, global_nets, (), devices)
+        _expand(instance, "", top_net, subcircuits, global_nets, (), devices, capacitors)
 
     paths_seen = set()
     for device in devices:
@@ -216,9 +244,16 @@ def flatten(paths, top_instances=None):
     return devices
 
 
-def _expand(instance, prefix, net_above, subcircuits, global_nets, stack, devices):
+def _expand(instance, prefix, net_above, subcircuits, global_nets, stack, devices, capacitors):
     path = prefix + instance.name
     model = instance.model
+
+    if model == "cap_cmim" and capacitors is not None:
+        if len(instance.nodes) != 2:
+            raise MeasureError(f"{instance.where} {instance.name} gives cap_cmim {len(instance.nodes)} nodes, it has 2")
+        plus, minus = (net_above(node) for node in instance.nodes)
+        capacitors.append(Capacitor(path, plus, minus, instance.parameters))
+        return
 
     if model in LEAVES:
         terminals = LEAVES[model]
@@ -261,7 +296,7 @@ def _expand(instance, prefix, net_above, subcircuits, global_nets, stack, device
         return f"{path}.{name}"
 
     for child in subcircuit.instances:
-        _expand(child, path + ".", net_within, subcircuits, global_nets, stack + (model,), devices)
+        _expand(child, path + ".", net_within, subcircuits, global_nets, stack + (model,), devices, capacitors)
 
 
 # ------------------------------------------------------------------------------

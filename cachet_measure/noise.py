@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -74,3 +75,63 @@ def total_input_noise_uvrms(track_rms, ktc_rms):
     if track_rms == 0 and ktc_rms == 0:
         raise MeasureError("both noise terms are zero")
     return 1e6 * math.hypot(track_rms, ktc_rms)
+
+
+# ------------------------------------------------------------------------------
+# Hold capacitance from the netlist
+# ------------------------------------------------------------------------------
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 4.4u or 1e-6; expressions are refused."""
+    if not isinstance(text, str):
+        raise MeasureError(f"a SPICE number must be text, got {text!r}")
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if match is None:
+        raise MeasureError(f"{text!r} is not a plain SPICE number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def cmim_coefficients(c_large, c_small, side_large_um, side_small_um):
+    """Area (F/um2) and edge (F/um) terms of cap_cmim from two square reference units."""
+    c_large = as_scalar("c_large", c_large)
+    c_small = as_scalar("c_small", c_small)
+    side_large_um = as_scalar("side_large_um", side_large_um)
+    side_small_um = as_scalar("side_small_um", side_small_um)
+    if not side_large_um > side_small_um > 0:
+        raise MeasureError(f"reference sides {side_large_um} and {side_small_um} um must differ and be positive")
+    if not c_large > c_small > 0:
+        raise MeasureError(f"reference capacitances {c_large} and {c_small} F do not grow with size")
+
+    # C = area * L^2 + edge * 4 L for each square
+    matrix = np.array([[side_large_um ** 2, 4 * side_large_um], [side_small_um ** 2, 4 * side_small_um]])
+    area, edge = np.linalg.solve(matrix, np.array([c_large, c_small]))
+    if area <= 0:
+        raise MeasureError(f"the references give a non-positive area term ({area} F/um2)")
+    return float(area), float(edge)
+
+
+def hold_capacitance(capacitors, node, coefficients):
+    """Total cap_cmim capacitance between node and ground, in F."""
+    if capacitors is None:
+        raise MeasureError("capacitor list is missing")
+    if not isinstance(node, str) or not node:
+        raise MeasureError(f"node must be a net name, got {node!r}")
+    area, edge = (as_scalar("area term", coefficients[0]), as_scalar("edge term", coefficients[1]))
+
+    total = 0.0
+    found = 0
+    for capacitor in capacitors:
+        if {capacitor.plus, capacitor.minus} != {node, "0"}:
+            continue
+        width = spice_number(capacitor.parameters["w"]) * 1e6
+        length = spice_number(capacitor.parameters["l"]) * 1e6
+        if width <= 0 or length <= 0:
+            raise MeasureError(f"cap_cmim {capacitor.path} has a size of {width} by {length} um")
+        total += area * width * length + edge * 2 * (width + length)
+        found += 1
+    if not found:
+        raise MeasureError(f"no cap_cmim lies between {node} and ground")
+    return total
