@@ -70,3 +70,15 @@ XDUT inp inn outp outn clkp clkn vcm iref ofs5 ofs4 ofs3 ofs2 ofs1 ofs0
 + gain4 gain3 gain2 gain1 gain0 vccm 0 cachet_track
 Cloadp outp 0 200f
 Cloadn outn 0 200f
+
+* ------------------------------------------------------------------------------
+* Operating-point aid
+* ------------------------------------------------------------------------------
+* At 85 C with ss devices the whole macro's operating point fails in about a
+* third of conditions, in the clock amplifier's TRK output stages (design
+* failures, section 17). In track TRKP sits on RAILTRK and TRKN on TRKLOW
+* through output devices that carry no static current, so each aid ties its
+* pin to that rail with 1 S at time 0 only. It carries no current at the
+* solution and is open in every transient after time 0.
+Baid_trkp xdut.trkp 0 I = (v(xdut.trkp) - v(xdut.xclk_amp.railtrk)) * (time <= 0 ? 1 : 0)
+Baid_trkn xdut.trkn 0 I = (v(xdut.trkn) - v(xdut.xclk_amp.trklow)) * (time <= 0 ? 1 : 0)

@@ -38,7 +38,7 @@ alterparam clk_run=0
 alterparam clk_track=1
 reset
 dc vlevel -0.2 0.2 0.02
-wrdata levels_track.txt v(vccm) v(inp) v(inn) v(xdut.ap) v(xdut.an) v(xdut.hp) v(xdut.hn) v(xdut.xth_core.tailp) v(xdut.xth_core.tailn) v(xdut.xoa.sp) v(xdut.xoa.sn) v(xdut.xoa.tail) v(outp) v(outn)
+wrdata levels_track.txt v(vccm) v(inp) v(inn) v(xdut.ap) v(xdut.an) v(xdut.hp) v(xdut.hn) v(xdut.xth_core.tailp) v(xdut.xth_core.tailn) v(xdut.xoa.sp) v(xdut.xoa.sn) v(xdut.xoa.ep) v(xdut.xoa.en) v(outp) v(outn)
 
 * hold levels and the dip, clock running
 alterparam clk_run=1

@@ -5,6 +5,7 @@
 from .checks import MeasureError
 from .feedthrough import feedthrough_db, tone_amplitude
 from .held import edge_times, held_samples, hold_windows
+from .linearity import static_hd3_dbc
 from .noise import (cmim_coefficients, hold_capacitance, integrated_rms, ktc_input_rms, spice_number,
                     total_input_noise_uvrms)
 from .spectrum import coherent_spectrum, sfdr_db, tone_bin
@@ -40,6 +41,7 @@ __all__ = [
     "settling_error_pct",
     "spice_number",
     "sfdr_db",
+    "static_hd3_dbc",
     "tone_amplitude",
     "tone_bin",
     "total_input_noise_uvrms",

@@ -61,12 +61,14 @@ XCBASE    BASEREF  GND                        cap_cmim     w=30u  l=30u         
 * ------------------------------------------------------------------------------
 
 * Followers and a 0.69 divider put the converter gates between 0.85 and 1.05 V
-* at every corner, where a plain PTAT shift cannot cover both VCC ends.
-XQSHIFTP  LIMTOP   LIMP     FOLLOWP  GND      npn13G2      Nx=1                  $ 0.15 mA divider load
+* at every corner, where a plain PTAT shift cannot cover both VCC ends. The
+* followers are npn13G2v because their collector-emitter voltage is one Vbe
+* plus the limiter swing, 1.55 V at 85 C and 2.625 V.
+XQSHIFTP  LIMTOP   LIMP     FOLLOWP  GND      npn13G2v     Nx=1 le=1u            $ 0.15 mA divider load, v type for 1.55 V Vce at 85 C
 XRDIVTP   FOLLOWP  CONVINP  GND               rppd         w=0.5u l=5.8u         $ 3.1 kohm
 XRDIVBP   CONVINP  GND      GND               rppd         w=0.5u l=13.2u        $ 6.9 kohm
 XCDIVP    FOLLOWP  CONVINP                    cap_cmim     w=4.2u l=4.2u         $ 26 fF compensates the gate load
-XQSHIFTN  LIMTOP   LIMN     FOLLOWN  GND      npn13G2      Nx=1                  $ 0.15 mA divider load
+XQSHIFTN  LIMTOP   LIMN     FOLLOWN  GND      npn13G2v     Nx=1 le=1u            $ 0.15 mA divider load, v type for 1.55 V Vce at 85 C
 XRDIVTN   FOLLOWN  CONVINN  GND               rppd         w=0.5u l=5.8u         $ 3.1 kohm
 XRDIVBN   CONVINN  GND      GND               rppd         w=0.5u l=13.2u        $ 6.9 kohm
 XCDIVN    FOLLOWN  CONVINN                    cap_cmim     w=4.2u l=4.2u         $ 26 fF compensates the gate load

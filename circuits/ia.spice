@@ -148,9 +148,12 @@ XMIN5 OFSB5 OFS5 GND GND sg13_hv_nmos w=0.5u l=0.45u ; code inverter, hv because
 * ------------------------------------------------------------------------------
 * Clamp reference
 * ------------------------------------------------------------------------------
-* Replica of the load drop less 0.135 V: 200 uA in 2.58 kohm, 0.515 V at 27 C
+* Replica of the load drop less 0.26 V: 200 uA in 1.96 kohm, 0.39 V at 27 C.
+* The clamp then holds A at 27 C and above, where the follower's base-emitter
+* limit in hold allows it. A held higher starts the hold-to-track dip of H
+* higher, which keeps the followers under 1.95 V collector-emitter.
 XMREP VCL VBN GND GND sg13_hv_nmos w=5u l=0.5u m=8
-XRREP VCC VCL GND rsil w=1u l=370u
+XRREP VCC VCL GND rsil w=1u l=280u
 XCREP VCL GND cap_cmim w=25u l=25u
 
 * ------------------------------------------------------------------------------

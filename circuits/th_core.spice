@@ -101,9 +101,12 @@ XMTN TAILN VBN GND GND sg13_hv_nmos w=5u l=0.5u m=160
 * ------------------------------------------------------------------------------
 * 0.64 VCC from an rppd divider at 100 uA. In track the off lv switch drain
 * floats up to one threshold below this gate, which must stay under 1.2 V.
+* The cascode gate kicks the divider at every edge. With 0.6 pF the gate sank
+* by about 0.2 V in each hold, which left the tail node at 0.16 V at ss_hot
+* and starved the pull-down of A, so the decoupling is 2.4 pF.
 XRCT VCC VCASC GND rppd w=1u l=34u
 XRCB VCASC GND GND rppd w=1u l=61u
-XCCASC VCASC GND cap_cmim w=20u l=20u
+XCCASC VCASC GND cap_cmim w=40u l=40u
 
 * ------------------------------------------------------------------------------
 * Clamps

@@ -133,3 +133,225 @@ corner named.
        drops across, and the project's rows h_dip_margin (lowest H during
        the edge, every corner) and vce_follower (npn13G2v at most 2.0 V) gate
        both. The dump branch that the case suggests is not built.
+
+3. Findings on the first circuit
+--------------------------------
+
+The first circuit (all five blocks as transistors) was read as netlists and
+waveforms, with the figures of a whole sign-off run on a clean clone. Each
+finding below names its repair and the bench that now shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - L1
+     - The step bench calibrated its drive on an operating point taken with
+       its PWL level at its first value (-0.2 V), so the drive came out -1/3
+       and the row was measured on a 133 mV step of the wrong sign.
+     - breaks step (the measurement)
+     - Every deck scales its drive from the pin change that the calibration
+       source makes, so the level's own value does not enter, and every
+       level source has a DC value of 0. Each bench that scales its drive
+       prints the amplitude it applied at the pins and stops with an error
+       when it is more than 1 % off (cachet_measure.stimulus).
+     - step prints pin_step_rise_v and pin_step_fall_v (0.39996 V and
+       -0.39996 V at tt), and gives 0.95 % at tt on the first circuit;
+       function, feedthrough, power, vce, levels, trim and sfdr print their
+       pin amplitudes
+   * - L2
+     - The output amplifier alone had 1.35 GHz of bandwidth, left 6 % of a
+       held step 450 ps later and loaded H with 152 fF per side at 1 GHz.
+     - breaks step, gain_after_trim, sfdr
+     - Output amplifier revision 3 (section 5).
+     - oa_block rows oa_settling, oa_cin, oa_hd3 and oa_supply at every
+       corner; step, sfdr
+   * - L3
+     - H falls towards A's hold level at every track edge, so the output
+       amplifier sees a full-scale excursion in every cycle.
+     - degrades a margin
+     - The output amplifier settles such an excursion to 0.05 % in 0.8 ns at
+       every corner.
+     - oa_block row oa_settling, with H released at the hold edge; step
+   * - L4
+     - 2 of 20 trim runs at ss_hot stopped with 'Transient op failed,
+       timestep too small' and gave no figure.
+     - breaks offset_after_trim, gain_after_trim
+     - See section 6.
+     - trim, 5 seeds at every corner; the operating-point failure itself
+       is open (section 6)
+   * - L5
+     - SFDR was measured at mid codes, where the output reached only -1.24
+       to -1.51 dBFS at the slow corners.
+     - degrades a margin
+     - sfdr and sfdr2 are command benches that run the tester's track-mode
+       search at 27 C and 2.5 V on the same die before the spectrum, and
+       print the codes and the signal level.
+     - sfdr and sfdr2 print offset_code, gain_code and signal_dbfs (-0.85
+       dBFS at tt, codes 31 and 20, on the first circuit)
+   * - L6
+     - The results table came from a run of an earlier commit.
+     - documentation
+     - The README table is taken from the CI run of the landed commit and
+       names it.
+     - README section 2
+   * - L7
+     - The npn13G2v followers reached 1.9905 V against 2.0 V and the core tail
+       kept 0.054 V, both inside their own spread across seeds.
+     - degrades a margin
+     - The project's rows now hold 50 mV: vce_follower at most 1.95 V and
+       tail_margin at least 0.05 V.
+     - vce and levels at every corner
+
+4. Findings on revision 2 of the plan
+-------------------------------------
+
+Revision 2 of the plan added the decimate-by-32 test mode and the
+aperture-delay adjust and changed the output amplifier. Its findings and the
+tests that will cover them follow. The decimate mode and the aperture adjust
+are not built yet, so their tests are planned, not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - R9
+     - A hold request launched by a standard-cell flip-flop on the
+       track-to-hold edge reaches the clock amplifier up to 1.4 ns late at
+       the slow corner, which opens a runt track phase.
+     - blocks the decimate mode
+     - The logic requests the hold one period ahead under full-period
+       constraints, and the clock amplifier retimes it with an ECL latch that
+       is transparent only in hold.
+     - planned: dec32_slack_slow, dec32_slack_fast, function_decimate at
+       every corner
+   * - R10
+     - With split tails each output amplifier sink sees the emitter swing; at
+       a 0.25 V floor the low-side sink is in triode for 40 % of the cycle
+       (HD3 -27 to -37 dBc).
+     - breaks sfdr
+     - The sinks stay saturated over the whole swing.
+     - oa_block row oa_hd3; levels row oa_tail_margin (sink floor); sfdr
+   * - R11
+     - The exact large-signal HD3 was 3 dB short: -59.0 dBc for the input
+       amplifier at gm*Re 10.7 and -57.7 dBc for the output amplifier at
+       gm*Re 18.
+     - breaks sfdr
+     - Input amplifier gm*Re 12 or more, output amplifier gm*Re 22 or more
+       with the current swing under +-40 % at -40 C.
+     - oa_block row oa_hd3; sfdr at every corner
+   * - R12
+     - A 5-bit aperture adjust cannot give +-8 ps in 0.5 ps steps.
+     - degrades the interleaving target
+     - APT[5:0], six bits, with range and step held at every corner.
+     - planned: aperture bench (range, step, monotonicity) at every corner
+   * - R13
+     - With DEC low the count's clock was gated off, so SYNC was ignored and
+       the count was unknown when DEC rose.
+     - breaks the reset test and channel alignment
+     - The count is held cleared while DEC is low, DEC rising starts it at 0,
+       SYNC with DEC high restarts it.
+     - planned: dec32_reset_unknowns with DEC-only and SYNC-before-DEC
+       sequences, dec32_failures
+
+5. Review of the output amplifier, revision 3
+---------------------------------------------
+
+Revision 3 of the output amplifier (lv PMOS level-shift followers with a
+bootstrapped drain, a split-tail degenerated pair and long-channel emitter
+sinks) was reviewed once by a reader who had no part in it and saw the
+specification, the plan and the block with its bench. The reader ran the
+oa_block bench once at each corner on the schematic and worked the rest by
+hand from the kit's model cards. The record of an earlier review of the
+revision 3 plan, made before the block was built, was lost with its working
+folder, so this review of the built block stands in its place. Its findings
+follow, with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - State
+     - Covered by
+   * - O1
+     - With H floating in hold, the follower output S overshoots after a
+       full-scale change (68 mV at ff_cold) and drags H by 7.6 mV at
+       ff_cold, 3.3 mV at tt and 1.6 mV at ss_hot, 0.18 to 0.89 % of the
+       change. S is slow because only the 1 mA source charges it on a rise.
+     - breaks step and gain_after_trim (inferred)
+     - Open. The macro's step bench reads the held output and so includes
+       the drag.
+     - step, gain_after_trim; no oa_block figure yet
+   * - O2
+     - The sinks' output conductance is 4 to 7 % of the gain, so the held
+       gain (H common mode less the hold step) sits 0.5 to 1.4 % above the
+       track-mode gain that the trim search sets.
+     - breaks gain_after_trim (inferred)
+     - Open. The trim bench confirms the gain from held values, which takes
+       up part of it.
+     - gain_after_trim
+   * - O3
+     - The pair's self-heating has an 8 ns time constant, and the bench took
+       its final value 6.8 ns after the change, so oa_settling read 0.045 %
+       at ff_cold where the settled figure is about 0.08 %.
+     - breaks oa_settling
+     - Bench mended: the final value is now an operating point at the H of
+       the read instant. The row reads 0.0773 % at ff_cold and is pending.
+     - oa_settling
+   * - O4
+     - The supply is 10.655 mA at ff_cold (9.128 mA at tt) against 9.5 mA,
+       because the constant-gm bias scales with the rsil corner.
+     - breaks oa_supply
+     - Open, pending.
+     - oa_supply
+   * - O5
+     - The split-tail sinks' noise enters the outputs differentially, about
+       2.7 nV/rtHz at the macro input for the pair of sinks, against the
+       plan's 1.3 nV/rtHz each at 0.4 V overdrive.
+     - degrades a margin
+     - Confirmed by the noise bench: 301.7 uVrms at ss_hot, 313.9 uVrms at
+       ff_cold (schematic). Pending.
+     - noise
+   * - O6
+     - The bench's HD3 and step amplitudes assume an oa gain of 0.94, where
+       it is 0.922 to 0.935, so HD3 reads 0.2 to 0.45 dB optimistic.
+     - degrades a margin
+     - Open. oa_hd3 keeps 3.8 dB or more at every corner.
+     - oa_hd3
+   * - O7
+     - The level shift is an lv PMOS with an npn13G2v bootstrap, not the
+       plan's hv cascode; QD reaches 1.865 V at ff_cold, 85 mV under the
+       npn13G2v row, and the oa_block bench prints no device voltages.
+     - documentation
+     - The macro's vce bench covers every npn13G2v of the oa.
+     - vce_follower
+
+6. The operating point at 85 C
+------------------------------
+
+The trim runs that stopped at ss_hot (L4) are one case of a wider failure.
+The whole macro's operating point at the ss process corner and 85 C fails in
+about a third of conditions, in a pattern that changes from one degree to
+the next, and the failures were traced to the clock amplifier's TRK output
+stages (design failures, section 17). The bench fixture now ties TRKP to
+RAILTRK and TRKN to TRKLOW with 1 S at time 0 only. Where the unaided
+operating point converges, the aided one is the same to seven digits of the
+supply current (tt at 27 and 85 C, ss_cold and ff_cold), and both ss_hot
+conditions of the sign-off converge with it. Over 22 op-only conditions
+between 80 and 91 C (2.375 and 2.625 V) the unaided circuit failed in 7 and
+the aided one in 1, and over 22 further conditions the aided one failed in
+1. The mechanism is not found, so this stays open: a sign-off run can
+still meet a condition that does not converge.

@@ -138,3 +138,63 @@ to 0.65 mV at most, but the whole-macro operating point then failed at
 ss_hot in most benches ("timestep too small" in the clock input pair) and in
 one trim run at tt. The change was taken back; the leak stays open in the
 pending list.
+
+13. The cascode gate sank in every hold
+---------------------------------------
+
+The core's cascode gate divider (100 uA in rppd) was decoupled by 0.6 pF.
+Each switch edge kicked charge into it, and at ss_hot the gate sank by about
+0.2 V over each hold, which left the tail node at 0.16 V and starved the
+pull-down of A. The decoupling is now 2.4 pF (cap_cmim 40 um x 40 um), and
+the tail node keeps 0.053 V above its 0.25 V floor at ss_cold, the worst
+corner, in the levels bench on the schematic.
+
+14. The clock amplifier's level-shift followers at 1.55 V
+--------------------------------------------------------
+
+The followers between the input limiter and the level converters were
+npn13G2. Their collector-emitter voltage is one Vbe plus the limiter swing,
+which reached 1.549 V at ss_hot and 2.625 V against the 1.5 V row. They are
+now npn13G2v with le = 1 um; the largest npn13G2 voltage in the vce bench is
+then 1.432 V, at the same corner.
+
+15. A gm*Re of 12 in the input amplifier lifted the followers past 2.0 V
+-----------------------------------------------------------------------
+
+A variant of the input amplifier with 288 tail units and 761 ohm of
+degeneration reached gm*Re 12 and -64.6 dBc of HD3 alone, but the larger
+load drop moved A and the follower collectors so that the followers reached
+2.07 V collector-emitter at ss_hot and 2.625 V, and the hold-to-track dip of
+H passed its margin. The variant was not kept; the input amplifier stays at
+gm*Re 10.1 at tt and 6.6 at ss_hot, where the mute leak (failure 12) takes
+part of its tail.
+
+16. A lower clamp reference gave the mute pair the ia tail
+----------------------------------------------------------
+
+Moving the clamp reference CLAMPREF down to lower MUTE low also lowered the
+MUTE high level that the same reference sets through the rest clamp, and at
+ss_hot the mute pair then took about 95 % of the ia tail in track. The
+reference was restored. A MUTE stage referred to its own levels is the open
+repair (pending row offset_after_trim).
+
+17. The operating point at 85 C fails in about a third of cases
+---------------------------------------------------------------
+
+This failure is open. Operating points of the whole macro at the ss process
+corner with wcs passives stop with "timestep too small" in the clock input
+pair after Newton, gmin stepping, source stepping and the transient
+operating point have all failed, the first of them on a NaN in an HBT's
+temperature node. Op-only runs of the vce deck over 80 to 90 C in 1 K steps
+at 2.375 and 2.625 V failed in 9 of 22 cases, in a pattern that changes from
+one degree to the next (84 C converges, 85 C fails). gmin of 1e-10 and
+1e-11, noopiter, rshunt, reltol 1e-3, trapezoidal integration, KLU, nodesets
+of every node from the 84 C solution and a supply-ramped transient operating
+point all failed in the same way. Replacing the clock amplifier by ideal
+MUTE and TRK sources converged in 9 of 9 failing cases; replacing only its
+two TRK output inverters by ideal sources converged in 22 of 22 fresh cases
+(the unchanged circuit: 9 of 22 failing); self-heating off in every HBT
+left 4 of 22 failing. The output inverters (lv devices of 72 and 144 um that
+carry no static current, on a follower rail) are therefore implicated, but
+the mechanism is not found. The rows whose benches give no figure at ss_hot
+stand pending with this reason.

@@ -18,7 +18,7 @@ set collector         {w 4 l 13}            ;# XRCF rsil
 set rail              {w 4 l 72}            ;# XRRAIL rsil
 set divider_top       {w 1 l 34}            ;# XRCT rppd
 set divider_bottom    {w 1 l 61}            ;# XRCB rppd
-set cascode_cap       20                    ;# XCCASC, square side
+set cascode_cap       40                    ;# XCCASC, square side
 set rail_cap          25                    ;# XCRAIL, square side
 set cap_unit          4.4                   ;# C_H and C_X unit, square side
 set hold_units        13                    ;# C_H per side
@@ -217,8 +217,11 @@ lassign [make_device rsil [concat $collector {bar 0 guard 0}]] collector_cell
 set rail_half [dict replace $rail l [expr {[dict get $rail l] / 2.0}]]
 lassign [make_device rsil [concat $rail_half {bar 0 guard 0}]] rail_cell
 lassign [make_device cap_cmim [list w $cap_unit l $cap_unit]] unit_cell
-lassign [make_device cap_cmim [list w $rail_cap l $rail_cap]] rail_cap_cell
-lassign [make_device cap_cmim [list w $cascode_cap l $cascode_cap]] cascode_cap_cell
+# Magic's generator cuts a cap_cmim side to 30 um with no more than a message.
+# The kit's deck allows 5625 um2 per MIM (MIM.g), so the limit is raised.
+set mim_limits {wmax 75 lmax 75}
+lassign [make_device cap_cmim [list w $rail_cap l $rail_cap {*}$mim_limits]] rail_cap_cell
+lassign [make_device cap_cmim [list w $cascode_cap l $cascode_cap {*}$mim_limits]] cascode_cap_cell
 
 set tail_geometry    [mos_geometry $tail]
 set switch_geometry  [mos_geometry $switch]
@@ -653,25 +656,47 @@ rect metal4 [expr {-$track_gnd - 0.4}] [expr {$rcb_y - 0.3}] [expr {-$track_gnd 
 # Decoupling capacitors over the tails
 # ------------------------------------------------------------------------------
 
-set tail_mid [expr {($tail_y0 + $tail_top) / 2.0}]
-foreach cell [list $rail_cap_cell $cascode_cap_cell] side {-1 1} size [list $rail_cap $cascode_cap] {
-    set x [expr {$side * -$tail_x}]
-    place xc_decap$side $cell $x $tail_mid
-    set edge [expr {$size / 2.0}]
+# The cascode cap is wider than a half, so the rail cap takes the P edge and
+# the cascode cap the rest, across the axis and down over the divider. This
+# row is the widest of the block. Tabs and pads sit above the caps, below the
+# H tracks' Metal5 widening. The gap between the MIMs is set by TopMetal1
+# spacing, and Metal5 fills it, both bottom plates being GND.
+set decap_gap  1.6
+set decap_half [expr {($rail_cap + $cascode_cap + $decap_gap) / 2.0 + 0.6}]
+set decap_top  [expr {$switch_y - $switch_height / 2.0 - 0.5}]
+set tail_mid   [expr {($tail_y0 + $tail_top) / 2.0}]
+set rail_cap_y    $tail_mid
+set cascode_cap_y [expr {$decap_top - $cascode_cap / 2.0 - 0.6}]
+if {$decap_top > $trim_bottom - 0.6 || $rail_cap_y + $rail_cap / 2.0 + 0.6 > $decap_top
+    || $cascode_cap_y - $cascode_cap / 2.0 - 0.6 < $rail_y0 - $rail_w / 2.0} {
+    error "decoupling caps do not fit between the rail resistors and the switches"
+}
 
-    # bottom plate to the GND track, top plate out past the outer edge
+set rail_cap_x    [expr {-$decap_half + 0.6 + $rail_cap / 2.0}]
+set cascode_cap_x [expr {$decap_half - 0.6 - $cascode_cap / 2.0}]
+foreach cell [list $rail_cap_cell $cascode_cap_cell] side {-1 1} size [list $rail_cap $cascode_cap] \
+    x [list $rail_cap_x $cascode_cap_x] y [list $rail_cap_y $cascode_cap_y] {
+    place xc_decap$side $cell $x $y
+    set edge [expr {$size / 2.0}]
     set gnd_x [expr {$side * -$track_gnd}]
     set pad_x [expr {$side * ($track_casc - 2.0)}]
-    if {$side * ($pad_x - $x) < $edge + 2.0} {
-        error "decoupling cap of $size um does not fit beside the tails"
+    set pad_y [expr {$y + $edge + 1.8}]
+    if {abs($pad_x - $x) + 1.0 > $edge - 0.2 || abs($gnd_x - $x) + 0.6 > $edge} {
+        error "decoupling cap of $size um does not reach its pads"
     }
-    rect metal5 [expr {$gnd_x - 0.6}] [expr {$tail_mid - $edge - 2.3}] [expr {$gnd_x + 0.6}] [expr {$tail_mid - $edge}]
-    via via4 $gnd_x [expr {$tail_mid - $edge - 1.8}]
-    rect metal6 [expr {$x + $side * ($edge - 1.0)}] [expr {$tail_mid - 1.0}] [expr {$pad_x + $side * 1.0}] [expr {$tail_mid + 1.0}]
-    rect metal5 [expr {$pad_x - 0.7}] [expr {$tail_mid - 0.7}] [expr {$pad_x + 0.7}] [expr {$tail_mid + 0.7}]
-    via via5 $pad_x $tail_mid 1.0 1.0
-    via via4 $pad_x $tail_mid
+
+    # bottom plate to the GND track, top plate to its own track
+    rect metal5 [expr {$gnd_x - 0.6}] [expr {$y + $edge}] [expr {$gnd_x + 0.6}] [expr {$y + $edge + 2.3}]
+    via via4 $gnd_x $pad_y
+    rect metal6 [expr {$pad_x - 1.0}] [expr {$y + $edge - 1.0}] [expr {$pad_x + 1.0}] [expr {$pad_y + 1.0}]
+    rect metal5 [expr {$pad_x - 0.7}] [expr {$pad_y - 0.7}] [expr {$pad_x + 0.7}] [expr {$pad_y + 0.7}]
+    via via5 $pad_x $pad_y 1.0 1.0
+    via via4 $pad_x $pad_y
+    rect metal4 [expr {$pad_x - $side * 0.3}] [expr {$pad_y - 0.3}] [expr {$side * $track_casc}] [expr {$pad_y + 0.3}]
 }
+set rail_edge [expr {$rail_cap_x + $rail_cap / 2.0 + 0.6}]
+rect metal5 $rail_edge [expr {$rail_cap_y - $rail_cap / 2.0 - 0.6}] \
+    [expr {$cascode_cap_x - $cascode_cap / 2.0 - 0.6}] [expr {$rail_cap_y + $rail_cap / 2.0 + 0.6}]
 
 # ------------------------------------------------------------------------------
 # Resistors
@@ -707,7 +732,6 @@ rect metal3 -$vcc_x [expr {$rail_y1 - 0.3}] -$end [expr {$rail_y1 + 0.3}]
 via via3 -$vcc_x $rail_y1
 rect metal4 [expr {$track_rail - 0.3}] $rail_y0 [expr {$track_rail + 0.3}] [expr {$clamp_y + 6.3}]
 stack $track_rail [expr {$clamp_y + 5.8}] 2 4
-rect metal4 $track_rail [expr {$tail_mid - 0.3}] [expr {$track_rail + 2.3}] [expr {$tail_mid + 0.3}]
 
 # Cascode divider legs across the foot of the block, VCC and GND at the P
 # end, VCASC at the N end. The PCells have their origin at the body's lower
@@ -728,8 +752,7 @@ foreach cell {rppd_divider_top rppd_divider_bottom} parameters [list $divider_to
     via via3 $foot $y
 }
 
-# the cascode decoupling cap joins VCASC on its track
-rect metal4 [expr {$track_casc - 2.3}] [expr {$tail_mid - 0.3}] $track_casc [expr {$tail_mid + 0.3}]
+# VCASC track up to the cascode gates
 rect metal4 [expr {$track_casc - 0.3}] $rct_y [expr {$track_casc + 0.3}] $cascode_gate
 
 # ------------------------------------------------------------------------------
