@@ -13,8 +13,13 @@ switches, and an sg13_hv bias mirror feeds every block from the reference curren
  IREF --[bias]-- VBN, VBP, VCM (ia termination centre tap and pin VCM)
 ```
 
-The whole macro is transistors on the kit's devices, simulated in ngspice. No block is drawn yet; every
-figure below comes from the schematic.
+The whole macro is transistors on the kit's devices, simulated in ngspice. The core th_core is drawn in
+Magic by one script (`layout/th_core.tcl`) and passes DRC, LVS and its own held-gain row on its extracted
+layout in `signoff/th_core.toml`. The macro's benches still run every block from its schematic, because with
+the extracted core the whole macro's operating point does not converge (design failures, section 17), so
+every figure in the macro's table below comes from the schematic.
+
+![th_core layout](doc/th_core_layout.png)
 
 ## 1. Pins
 
@@ -79,16 +84,18 @@ aperture_delay_ps.
 
 ## 3. Use
 
-The project needs these tools on the machine: ngspice 45, xschem, the IHP SG13G2 kit in `$PDK_ROOT`, Python 3
-with numpy and pytest, and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from
+The project needs these tools on the machine: ngspice 45, xschem, Magic, the IHP SG13G2 kit in `$PDK_ROOT`,
+Python 3 with numpy and pytest, a Python with the klayout module in `$PYTHON_EXE` (it runs the kit's PCells
+for the layout script), and `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 The main job simulates the whole macro at the typical corner, bench by bench, and prints each bench's figures:
 
     make typical
 
-The test command builds the netlist from the schematic, runs the pytest suite and runs `signoff run` whole
-on every configuration in `signoff/`, then prints `signoff/pending`:
+`make gds` draws th_core into `build/gds/th_core.gds` and `make png` refreshes the layout plot in `doc/`.
+The test command builds the netlist from the schematic and the core's GDS, runs the pytest suite and runs
+`signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`:
 
     make test
 
@@ -101,6 +108,7 @@ on every configuration in `signoff/`, then prints `signoff/pending`:
 | netlist | top-level netlist, generated from the schematic by `make netlist` |
 | benches | ngspice testbenches, their post-processing scripts and the trim bench |
 | cachet_measure | measurement package used by the benches |
-| tests | pytest tests of the measurements; test inputs in tests/cases |
+| tests | pytest tests of the measurements; test inputs in tests/cases; planted-fault patches in tests/faults |
 | signoff | sign-off configuration, locked limits, pending list and attempt records |
-| doc | design review, design failures |
+| layout | Magic script that draws th_core, and the script of its layout plot |
+| doc | design review, design failures, crossed corners, layout plot |
