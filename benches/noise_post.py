@@ -2,13 +2,12 @@
 # noise_post.py  Input-referred noise estimate with hold kT/C
 # ==============================================================================
 import os
-import re
 import sys
 
-from cachet_measure.checks import MeasureError
 from cachet_measure.netlist import flatten_capacitors
 from cachet_measure.noise import (cmim_coefficients, hold_capacitance, integrated_rms, ktc_input_rms,
                                   total_input_noise_uvrms)
+from cachet_measure.runlog import echoed_value
 from cachet_measure.wrdata import read_wrdata, require
 
 F_LOW, F_HIGH = 1e6, 10e9
@@ -16,21 +15,13 @@ REFERENCE_SIDES_UM = (20.0, 5.0)   # XCREF_LARGE and XCREF_SMALL of the deck
 HOLD_NODES = ("xdut.hp", "xdut.hn")
 
 
-def printed(log, name):
-    """A figure that the deck echoed into run.log."""
-    found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"run.log holds {len(found)} lines for {name}, one expected")
-    return float(found[0])
-
-
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, "run.log")) as handle:
         log = handle.read()
-    gain = printed(log, "gain_lf")
-    gain_to_hold = printed(log, "gain_to_hold")
-    coefficients = cmim_coefficients(printed(log, "c_ref_large"), printed(log, "c_ref_small"),
+    gain = echoed_value(log, "gain_lf")
+    gain_to_hold = echoed_value(log, "gain_to_hold")
+    coefficients = cmim_coefficients(echoed_value(log, "c_ref_large"), echoed_value(log, "c_ref_small"),
                                      *REFERENCE_SIDES_UM)
     capacitors = flatten_capacitors([os.path.join(folder, "run.sp"), os.path.join(folder, "cells.spice")],
                                     top_instances=["xdut"])

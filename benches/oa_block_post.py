@@ -2,14 +2,13 @@
 # oa_block_post.py  HD3, settling, input load and supply of the oa
 # ==============================================================================
 import os
-import re
 import sys
 
 import numpy as np
 
-from cachet_measure.checks import MeasureError
 from cachet_measure.held import held_samples
 from cachet_measure.linearity import static_hd3_dbc
+from cachet_measure.runlog import echoed_value
 from cachet_measure.step import settling_error_pct
 from cachet_measure.stimulus import check_applied
 from cachet_measure.wrdata import read_wrdata, require
@@ -29,14 +28,6 @@ CHANGES = {"rise": (2.19e-9, 1.0), "fall": (9.19e-9, -1.0)}
 BEFORE = 0.2e-9               # read before the track edge
 SETTLE = 0.8e-9
 DRIVEN = 0.3e-9               # H read at the end of track, still driven
-
-
-def printed(log, name):
-    """A figure that the deck echoed into run.log."""
-    found = re.findall(rf"^{name} = (\S+)$", log, re.MULTILINE)
-    if len(found) != 1:
-        raise MeasureError(f"run.log holds {len(found)} lines for {name}, one expected")
-    return float(found[0])
 
 
 def main():
@@ -60,9 +51,9 @@ def main():
     print(f"hd3_dbc = {static_hd3_dbc(vin, vout, HD3_AMPLITUDE):.2f}")
 
     # Input load and supply
-    cin = max(printed(log, "cin_track_ff"), printed(log, "cin_hold_ff"))
+    cin = max(echoed_value(log, "cin_track_ff"), echoed_value(log, "cin_hold_ff"))
     print(f"cin_ff = {cin:.2f}")
-    supply = max(printed(log, "supply_track_ma"), printed(log, "supply_hold_ma"))
+    supply = max(echoed_value(log, "supply_track_ma"), echoed_value(log, "supply_hold_ma"))
     print(f"supply_ma = {supply:.3f}")
 
     # Settling of full-scale changes
@@ -73,7 +64,7 @@ def main():
     for name, (change, sign) in CHANGES.items():
         reads = np.array([change - BEFORE, change + SETTLE])
         before, after = held_samples(time, outp_t - outn_t, reads, 0.0)
-        final = printed(log, f"final_{name}_v")
+        final = echoed_value(log, f"final_{name}_v")
         print(f"final_{name}_v = {final:.5f}")
         h_driven = held_samples(time, hp_t - hn_t, np.array([change + DRIVEN]), 0.0)[0]
         check_applied(f"H after the {name} change", h_driven, sign * FULL_SCALE)

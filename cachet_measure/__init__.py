@@ -8,6 +8,7 @@ from .held import edge_times, held_samples, hold_windows
 from .linearity import static_hd3_dbc
 from .noise import (cmim_coefficients, hold_capacitance, integrated_rms, ktc_input_rms, spice_number,
                     total_input_noise_uvrms)
+from .runlog import echoed_value
 from .spectrum import coherent_spectrum, sfdr_db, tone_bin
 from .step import settling_error_pct
 from .stimulus import applied_error_pct, check_applied
@@ -27,6 +28,7 @@ __all__ = [
     "coherent_spectrum",
     "device_extremes",
     "feedthrough_db",
+    "echoed_value",
     "edge_times",
     "held_samples",
     "hold_capacitance",

@@ -248,7 +248,9 @@ are not built yet, so their tests are planned, not run.
        gm*Re 18.
      - breaks sfdr
      - Input amplifier gm*Re 12 or more, output amplifier gm*Re 22 or more
-       with the current swing under +-40 % at -40 C.
+       with the current swing under +-40 % at -40 C. The output amplifier
+       has 24.7; the input amplifier is still at 10.1 at tt (design
+       failures, section 15), so this fix is not met.
      - oa_block row oa_hd3; sfdr at every corner
    * - R12
      - A 5-bit aperture adjust cannot give +-8 ps in 0.5 ps steps.
@@ -354,4 +356,8 @@ conditions of the sign-off converge with it. Over 22 op-only conditions
 between 80 and 91 C (2.375 and 2.625 V) the unaided circuit failed in 7 and
 the aided one in 1, and over 22 further conditions the aided one failed in
 1. The mechanism is not found, so this stays open: a sign-off run can
-still meet a condition that does not converge.
+still meet a condition that does not converge. In the CI run of 663014d one
+of the 20 trim runs (ff_cold, sample 2) stopped without a figure that way,
+so L4 is not mended yet. With the extracted core in place of its schematic
+the operating point failed even at tt, which is why the macro's benches do
+not use the drawn core yet.

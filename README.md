@@ -39,47 +39,56 @@ The macro has the following pins.
 ## 2. Results
 
 The table gives the typical-corner figure of every row (tt, 2.5 V, 27 C, except where the row sets its own
-temperature or supply), from the schematic. The figures come from a whole `signoff run signoff/cachet_track.toml` of the circuits of commit f0b0721 on
-2026-12-19, which CI repeats on every landing; `build/signoff/cachet_track/spec/values.csv` holds every
-corner's figure after such a run. The trim rows take the worst of five mismatch seeds.
+temperature or supply), from the schematic. The figures come from the CI run of commit 663014d on 2026-12-20
+(`.ci/run` on a clean clone with an empty HOME, 2026 s on 8 cores shared with other simulations). The commit
+that lands after it changes no circuit or deck, only documents, the pending list and the post scripts' shared
+reader of echoed figures. After such a run `build/signoff/cachet_track/spec/values.csv` holds every corner's
+figure. The trim rows take the worst of five mismatch seeds.
 
 | Row | Limit | tt figure | Met at every corner |
 |---|---|---|---|
-| sfdr, 484.4 MHz at -1 dBFS | at least 50 dB | 57.2 dB | no: 49.85 dB at ss_cold |
-| sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 56.9 dB | yes: 51.1 dB at worst |
-| noise, at 85 C | at most 300 uVrms | 198.9 uVrms | yes: 204.2 uVrms at worst |
-| feedthrough, 980 MHz | at most -45 dB | -90.0 dB | yes: -75.8 dB at worst |
-| step | at most 0.2 % | 0.85 % | no: 1.49 % at ss_hot |
-| offset_after_trim | at most 1.5 mV | 0.22 mV | no: 6.7 mV at ss_hot |
-| gain_after_trim | at most 1 % | 0.26 % | no: 4.8 % at ss_hot |
-| offset_before_trim (reported) | none | 4.65 mV | 9.8 mV at worst |
-| power, tt only | at most 90 mW | 81.8 mW | (tt only) |
-| vce, npn13G2 at 2.625 V | at most 1.5 V | 1.48 V | no: 1.55 V at ss_hot |
-| function_typical | at most 5 % | 0.55 % | (tt only) |
-| function | at most 5 % | 0.55 % | yes: 1.96 % at worst |
+| sfdr, 484.4 MHz at -1 dBFS | at least 50 dB | 61.2 dB | yes: 52.9 dB at ff_cold |
+| sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 46.2 dB | no: 42.5 dB at ff_cold |
+| noise, at 85 C | at most 300 uVrms | 307.8 uVrms | no: 313.9 uVrms at ff_cold |
+| feedthrough, 980 MHz | at most -45 dB | -91.7 dB | yes: -81.4 dB at worst |
+| step | at most 0.2 % | 0.152 % | no: 0.2004 % at ss_hot |
+| offset_after_trim | at most 1.5 mV | 0.19 mV | no: 6.34 mV at ss_hot; one ff_cold seed without a figure |
+| gain_after_trim | at most 1 % | 0.46 % | no: 4.7 % at ss_hot; one ff_cold seed without a figure |
+| offset_before_trim (reported) | none | 3.69 mV | 8.99 mV at worst |
+| power, tt only | at most 90 mW | 86.7 mW | (tt only) |
+| vce, npn13G2 at 2.625 V | at most 1.5 V | 1.410 V | yes: 1.425 V at ss_hot |
+| function_typical | at most 5 % | 1.96 % | (tt only) |
+| function | at most 5 % | 1.96 % | yes: 3.63 % at ss_hot |
 | model_agreement | at most 3 dB | not built | no bench yet |
+| function_decimate and the five dec32 rows | | not built | no bench yet |
 
 The noise figure is an estimate, as ngspice has no periodic noise analysis: it is the .noise of the
 track path from 1 MHz to 10 GHz with noiseless source resistors, referred to the input by the low-frequency
 gain, plus the kT/C of the hold capacitors. The sfdr, feedthrough, step and sfdr_second_nyquist rows name the
-extracted core; until th_core is drawn they run on its schematic.
+extracted core; they still run on its schematic (pending row th_core_layout).
 
-The project's own rows hold the level plan and the device limits that the specification's rows do not.
+The project's own rows hold the level plan, the device limits and the output amplifier's block figures that
+the specification's rows do not.
 
 | Row | Limit | tt figure | Met at every corner |
 |---|---|---|---|
-| vce_follower, npn13G2v at 2.625 V | at most 2.0 V | 1.985 V | yes: 1.991 V at worst |
-| vbe_reverse, at 2.625 V | at most 1.0 V | 0.35 V | yes |
-| lv_terminal, at 2.625 V | at most 1.2 V | 1.37 V | no: 1.50 V at ss_cold |
-| h_dip_margin | at least 0 V | 0.20 V | yes: 0.086 V at ss_hot |
-| h_margin, tail_margin, ia_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.11 V and up | yes |
-| pmos_margin | at least 0 V | 0.17 V | no: -15 mV at ss_cold |
-| oa_bc_track_margin | at least 0 V | 0.078 V | no: -35 mV at ss_hot |
-| follower_hold_margin | at least 0 V | 0.038 V | no: -0.136 V at ss_cold |
+| vce_follower, npn13G2v at 2.625 V | at most 1.95 V | 1.967 V | no: 1.967 V at tt |
+| vbe_reverse, at 2.625 V | at most 1.0 V | 0.23 V | yes: 0.30 V at ss_hot |
+| lv_terminal, at 2.625 V | at most 1.2 V | 1.37 V | no: 1.46 V at ss_cold |
+| h_dip_margin | at least 0 V | 0.169 V | yes: 0.064 V at ss_hot |
+| tail_margin | at least 0.05 V | 0.114 V | yes: 0.053 V at ss_cold |
+| h_margin, pmos_margin, ia_bc_track_margin, oa_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.191 V and up | yes: 0.090 V at worst (oa_bc_track_margin, ss_hot) |
+| follower_hold_margin | at least 0 V | 0.027 V | no: -0.085 V at ss_cold |
+| oa_hd3, alone at -1 dBFS | at most -63 dBc | -75.9 dBc | yes: -67.0 dBc at ss_hot |
+| oa_settling, 0.8 ns after a full-scale change | at most 0.05 % | 0.016 % | no: 0.077 % at ff_cold |
+| oa_cin, per side at 1 GHz | at most 40 fF | 7.9 fF | yes: 11.2 fF at ss_hot |
+| oa_supply | at most 9.5 mA | 9.13 mA | no: 10.66 mA at ff_cold |
 
-Every row is run at tt, ss_hot, ss_cold and ff_cold. The rows still missed are listed in `signoff/pending`
-with their figures and causes, and `signoff/attempts` records what was tried for them. The core samples 280
-to 410 ps after the clock pins (the clock amplifier's delay), which the function bench prints as
+The drawn core's own row, held_gain_error in `signoff/th_core.toml`, holds within 1 % at every corner on the
+extracted layout: -0.04 % at tt and 0.19 % at worst (ss_cold), SIGNOFF PASS in the same CI run. Every row is run at tt, ss_hot, ss_cold and ff_cold. The
+rows still missed are listed in `signoff/pending` with their figures and causes, and `signoff/attempts`
+records what was tried for them. The crossed corners are in `doc/crossed_corners.rst`. The core samples 290 to
+450 ps after the clock pins (the clock amplifier's delay), which the function bench prints as
 aperture_delay_ps.
 
 ## 3. Use
