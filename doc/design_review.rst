@@ -361,3 +361,11 @@ of the 20 trim runs (ff_cold, sample 2) stopped without a figure that way,
 so L4 is not mended yet. With the extracted core in place of its schematic
 the operating point failed even at tt, which is why the macro's benches do
 not use the drawn core yet.
+
+Two further points were found while the core was drawn and are open. The
+cascode gate's 14 ns time constant is longer than the hold and step benches
+(design failures, section 18). At -40 C both A nodes fall by the same amount
+in hold, so th_core's own held-gain row cannot catch C_X tied to its own side
+at the cold corners (on a copy with that fault it read -13.8 % at tt and
+-19.9 % at ss_hot but +0.07 % at ss_cold); the macro's function row catches
+it at every corner (11.1 to 12.6 % against 5 % in the CI run of 663014d).

@@ -198,3 +198,21 @@ left 4 of 22 failing. The output inverters (lv devices of 72 and 144 um that
 carry no static current, on a follower rail) are therefore implicated, but
 the mechanism is not found. The rows whose benches give no figure at ss_hot
 stand pending with this reason.
+
+With the drawn core the same failure appears at tt. In op-only runs the
+extracted core converges when its 160 tail fingers per side are given as one
+instance with m = 160, and fails when they are 160 separate instances, as
+Magic extracts them; the switch, cascode, HBT and resistor fingers converge
+either way. A netlist with the identical parallel MOS fingers merged (equal
+total junction area) converged in 4 s and matched the schematic's operating
+point to about 1e-8 V, and gave -91.89 dB feedthrough and 0.179 % step at tt.
+A build step that writes such a netlist for the macro's benches is the
+repair left open (pending row th_core_layout).
+
+18. The cascode gate settles slower than the benches run
+--------------------------------------------------------
+
+With the 2.4 pF of section 13 the cascode gate divider has a time constant of
+about 14 ns, longer than the hold bench (3.8 ns) and the step bench (12.2 ns),
+so both measure while VCASC still drifts up from its operating point. The
+gate now dips about 60 mV in each hold (1.599 to 1.533 V at tt). This is open.
