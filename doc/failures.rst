@@ -216,3 +216,14 @@ With the 2.4 pF of section 13 the cascode gate divider has a time constant of
 about 14 ns, longer than the hold bench (3.8 ns) and the step bench (12.2 ns),
 so both measure while VCASC still drifts up from its operating point. The
 gate now dips about 60 mV in each hold (1.599 to 1.533 V at tt). This is open.
+
+19. The oa settling figure was read inside the pair's thermal tail
+-----------------------------------------------------------------
+
+The oa block bench first took the final value of its output 6.8 ns after a
+full-scale change on H. Each npn13G2v unit of the pair has a thermal time
+constant of about 8 ns, so 40 % of the self-heating tail was still to come,
+and the bench read 0.045 % at ff_cold where the settled figure is 0.077 %.
+The final value is now the operating point with H held where it floated to
+at the read instant, where self-heating has settled. The row is missed at
+ff_cold and ss_hot and stands pending.
