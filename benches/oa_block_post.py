@@ -16,7 +16,7 @@ from cachet_measure.wrdata import read_wrdata, require
 # ------------------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------------------
-HD3_AMPLITUDE = 0.378         # differential peak at H for -1 dBFS at the output
+OUT_HD3_PEAK = 0.4 * 10 ** (-1 / 20)   # -1 dBFS differential peak at the output
 FULL_SCALE = 0.4255           # differential peak at H for 0 dBFS at the output
 SWEEP_END = 0.45
 GAIN_SPAN = 0.01              # differential volts either side of zero
@@ -45,10 +45,16 @@ def main():
     centre = np.abs(vin) <= GAIN_SPAN
     gain = np.polyfit(vin[centre], vout[centre], 1)[0]
     print(f"gain = {gain:.4f}")
-    print(f"out_peak_v = {0.5 * (np.interp(HD3_AMPLITUDE, vin, vout) - np.interp(-HD3_AMPLITUDE, vin, vout)):.4f}")
+
+    # The drive at H that gives -1 dBFS at the output with this oa's own gain
+    hd3_amplitude = OUT_HD3_PEAK / gain
+    out_peak = 0.5 * (np.interp(hd3_amplitude, vin, vout) - np.interp(-hd3_amplitude, vin, vout))
+    check_applied("the output peak of the HD3 drive", out_peak, OUT_HD3_PEAK)
+    print(f"hd3_drive_v = {hd3_amplitude:.4f}")
+    print(f"out_peak_v = {out_peak:.4f}")
     swing = np.abs(vin) <= FULL_SCALE
     print(f"emitter_low_v = {min(ep[swing].min(), en[swing].min()):.4f}")
-    print(f"hd3_dbc = {static_hd3_dbc(vin, vout, HD3_AMPLITUDE):.2f}")
+    print(f"hd3_dbc = {static_hd3_dbc(vin, vout, hd3_amplitude):.2f}")
 
     # Input load and supply
     cin = max(echoed_value(log, "cin_track_ff"), echoed_value(log, "cin_hold_ff"))

@@ -325,13 +325,18 @@ follow, with their state.
        plan's 1.3 nV/rtHz each at 0.4 V overdrive.
      - degrades a margin
      - Confirmed by the noise bench: 301.7 uVrms at ss_hot, 313.9 uVrms at
-       ff_cold (schematic). Pending.
+       ff_cold (schematic, CI run of 663014d). Pending.
      - noise
    * - O6
      - The bench's HD3 and step amplitudes assume an oa gain of 0.94, where
        it is 0.922 to 0.935, so HD3 reads 0.2 to 0.45 dB optimistic.
      - degrades a margin
-     - Open. oa_hd3 keeps 3.8 dB or more at every corner.
+     - Bench mended: the drive at H is -1 dBFS at the output divided by the
+       oa's own measured gain, and the post script checks the output peak.
+       On the saved runs of the CI run of 663014d oa_hd3 reads -66.78 dBc
+       at ss_hot, its worst corner. The step amplitude at H still assumes a
+       gain of 0.94, so the full-scale change at the output is about 1 %
+       small.
      - oa_hd3
    * - O7
      - The level shift is an lv PMOS with an npn13G2v bootstrap, not the

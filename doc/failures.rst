@@ -156,13 +156,14 @@ The followers between the input limiter and the level converters were
 npn13G2. Their collector-emitter voltage is one Vbe plus the limiter swing,
 which reached 1.549 V at ss_hot and 2.625 V against the 1.5 V row. They are
 now npn13G2v with le = 1 um; the largest npn13G2 voltage in the vce bench is
-then 1.432 V, at the same corner.
+then 1.425 V, at the same corner (schematic, CI run of 663014d).
 
 15. A gm*Re of 12 in the input amplifier lifted the followers past 2.0 V
 -----------------------------------------------------------------------
 
 A variant of the input amplifier with 288 tail units and 761 ohm of
-degeneration reached gm*Re 12 and -64.6 dBc of HD3 alone, but the larger
+degeneration (schematic runs at ss_hot whose folders were not kept) reached
+gm*Re 12 and -64.6 dBc of HD3 alone, but the larger
 load drop moved A and the follower collectors so that the followers reached
 2.07 V collector-emitter at ss_hot and 2.625 V, and the hold-to-track dip of
 H passed its margin. The variant was not kept; the input amplifier stays at
@@ -227,3 +228,12 @@ and the bench read 0.045 % at ff_cold where the settled figure is 0.077 %.
 The final value is now the operating point with H held where it floated to
 at the read instant, where self-heating has settled. The row is missed at
 ff_cold and ss_hot and stands pending.
+
+20. The oa HD3 drive assumed a gain of 0.94
+------------------------------------------
+
+The oa block bench drove H with 0.378 V peak for -1 dBFS at the output,
+which holds for a gain of 0.94; the oa's gain is 0.922 to 0.935, so the
+output stood 0.2 to 0.45 dB under -1 dBFS and the HD3 read that much better.
+The drive at H is now -1 dBFS divided by the gain the same sweep measures,
+and the output peak is checked to 1 %.

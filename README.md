@@ -79,10 +79,14 @@ the specification's rows do not.
 | tail_margin | at least 0.05 V | 0.114 V | yes: 0.053 V at ss_cold |
 | h_margin, pmos_margin, ia_bc_track_margin, oa_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.191 V and up | yes: 0.090 V at worst (oa_bc_track_margin, ss_hot) |
 | follower_hold_margin | at least 0 V | 0.027 V | no: -0.085 V at ss_cold |
-| oa_hd3, alone at -1 dBFS | at most -63 dBc | -75.9 dBc | yes: -67.0 dBc at ss_hot |
+| oa_hd3, alone at -1 dBFS | at most -63 dBc | -75.6 dBc | yes: -66.8 dBc at ss_hot (1) |
 | oa_settling, 0.8 ns after a full-scale change | at most 0.05 % | 0.016 % | no: 0.077 % at ff_cold |
 | oa_cin, per side at 1 GHz | at most 40 fF | 7.9 fF | yes: 11.2 fF at ss_hot |
 | oa_supply | at most 9.5 mA | 9.13 mA | no: 10.66 mA at ff_cold |
+
+(1) The oa_hd3 figures come from the landing commit's post script run on the saved oa_block runs of that
+CI run; it scales the drive at H by the oa's own gain, where 663014d assumed a gain of 0.94 and read 0.2 to
+0.45 dB better.
 
 The drawn core's own row, held_gain_error in `signoff/th_core.toml`, holds within 1 % at every corner on the
 extracted layout: -0.04 % at tt and 0.19 % at worst (ss_cold), SIGNOFF PASS in the same CI run. Every row is run at tt, ss_hot, ss_cold and ff_cold. The
