@@ -10,9 +10,9 @@ BENCHES  := function power step feedthrough noise vce sfdr sfdr2 trim levels
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all netlist gds png test pytest signoff typical clean
+.PHONY: all netlist gds pex png test pytest signoff typical clean
 
-all: netlist gds
+all: netlist gds pex
 
 # ------------------------------------------------------------------------------
 # Top-level netlist from the schematic
@@ -45,6 +45,17 @@ build/gds/th_core.gds: layout/th_core.tcl
 		< /dev/null > build/gds/th_core.log 2>&1 || { tail -20 build/gds/th_core.log; exit 1; }
 	test -s $@
 
+# The macro's benches simulate the core as drawn. signoff extracts it and
+# matches it to the schematic, and the fingers are then merged into devices.
+pex: build/pex/th_core.spice
+
+build/pex/th_core.spice: build/gds/th_core.gds circuits/th_core.spice layout/merge_fingers.py signoff/th_core.toml
+	mkdir -p build/pex
+	rm -f build/extracted/th_core.spice $@
+	signoff extract signoff/th_core.toml th_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/th_core.spice circuits/th_core.spice $@ > build/pex/th_core.log
+	test -s $@
+
 png: doc/th_core_layout.png
 
 doc/th_core_layout.png: build/gds/th_core.gds layout/th_core_png.py
@@ -64,7 +75,7 @@ test:
 pytest:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: netlist gds
+signoff: netlist gds pex
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
@@ -75,7 +86,7 @@ signoff: netlist gds
 # The whole macro at the typical corner
 # ------------------------------------------------------------------------------
 
-typical: netlist
+typical: netlist pex
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/cachet_track.toml $$bench --corner tt || exit 1; \
 	done

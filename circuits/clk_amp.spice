@@ -40,7 +40,11 @@ XMBLEEDM  RAILMUTE VBN      GND      GND      sg13_hv_nmos w=5u   l=0.5u  m=8   
 XCRAILM   RAILMUTE GND                        cap_cmim     w=82u  l=82u          $ 10 pF for the MUTE kick charge
 
 * MUTE rails
-XRCLAMP   VCC      CLAMPREF GND               rsil         w=0.5u l=232u         $ 0.32 V PTAT below VCC
+* MUTE low must sit well under the ia tail at 85 C, where the mute pair
+* otherwise takes a third of the tail in track. The clamp drop cannot grow
+* further, because the rise PMOS gate and drain follow it and reach 1.13 V
+* of their 1.2 V limit at 2.625 V.
+XRCLAMP   VCC      CLAMPREF GND               rsil         w=0.5u l=290u         $ 0.4 V PTAT below VCC
 XMCLAMP   CLAMPREF VBN      GND      GND      sg13_hv_nmos w=5u   l=0.5u  m=4    $ IREF
 XCCLAMP   CLAMPREF VCC                        cap_cmim     w=20u  l=20u          $ 0.6 pF
 XRMTOP    VCC      MUTETOP  GND               rsil         w=2u   l=34u          $ 0.3 V drop from the clamp currents
@@ -177,7 +181,7 @@ XCGEMITP  KICKN    GEMITP                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITP  KICKN    GEMITP   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPP  MUTETOP  CLAMPREF PGATEP   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEP low clamp
-XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
+XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ MUTE low at VCC - 1.3 V
 Cwire_MUTEP MUTEP  GND      10f                                                  $ wire load
 
 * MUTEN fall, kicked by KICKN
@@ -194,7 +198,7 @@ XCGEMITN  KICKP    GEMITN                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITN  KICKP    GEMITN   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPN  MUTETOP  CLAMPREF PGATEN   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEN low clamp
-XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ 1 mA static at VCC - 1.25 V
+XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ MUTE low at VCC - 1.3 V
 Cwire_MUTEN MUTEN  GND      10f                                                  $ wire load
 
 .ends clk_amp

@@ -258,3 +258,14 @@ is noted.
     10.452 mA against 9.5 mA. All three corners that ran have bcs resistors,
     and the constant-gm bias scales every current with the rsil corner. This
     row is pending at ff_cold for the same reason.
+
+5. Status
+---------
+
+None of these cases is mended. They are listed together in signoff/pending
+(crossed_corners), and the rows they share with the locked corners stand
+pending there with their own attempts. The operating-point failures of cases
+1 and 2 are design failure 17, which the later changes have not removed
+(design failures, section 22). The runs above predate the clamp change of
+the clock amplifier (design failures, section 23) and the extracted core in
+the macro's benches, and were not repeated after them.

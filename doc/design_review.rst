@@ -184,7 +184,7 @@ finding below names its repair and the bench that now shows it.
      - breaks offset_after_trim, gain_after_trim
      - See section 6.
      - trim, 5 seeds at every corner; the operating-point failure itself
-       is open (section 6)
+       is open (section 6, and design failures, section 22)
    * - L5
      - SFDR was measured at mid codes, where the output reached only -1.24
        to -1.51 dBFS at the slow corners.
@@ -250,7 +250,10 @@ are not built yet, so their tests are planned, not run.
      - Input amplifier gm*Re 12 or more, output amplifier gm*Re 22 or more
        with the current swing under +-40 % at -40 C. The output amplifier
        has 24.7; the input amplifier is still at 10.1 at tt (design
-       failures, section 15), so this fix is not met.
+       failures, section 15), so this fix is not met. A trial at 3 mA with
+       879 ohm units and loads scaled by 1.17 lowered H at tt by 96 mV and
+       put the core follower near 2.05 V collector-emitter, so gm*Re 12 is
+       out of reach by sizes alone while vce_follower holds.
      - oa_block row oa_hd3; sfdr at every corner
    * - R12
      - A 5-bit aperture adjust cannot give +-8 ps in 0.5 ps steps.
@@ -364,8 +367,9 @@ the aided one in 1, and over 22 further conditions the aided one failed in
 still meet a condition that does not converge. In the CI run of 663014d one
 of the 20 trim runs (ff_cold, sample 2) stopped without a figure that way,
 so L4 is not mended yet. With the extracted core in place of its schematic
-the operating point failed even at tt, which is why the macro's benches do
-not use the drawn core yet.
+the operating point failed even at tt while Magic's 160 separate tail
+fingers per side stood in the netlist. make pex now merges the parallel
+fingers, and the macro's benches run on that extracted core.
 
 Two further points were found while the core was drawn and are open. The
 cascode gate's 14 ns time constant is longer than the hold and step benches

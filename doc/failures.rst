@@ -207,8 +207,23 @@ Magic extracts them; the switch, cascode, HBT and resistor fingers converge
 either way. A netlist with the identical parallel MOS fingers merged (equal
 total junction area) converged in 4 s and matched the schematic's operating
 point to about 1e-8 V, and gave -91.89 dB feedthrough and 0.179 % step at tt.
-A build step that writes such a netlist for the macro's benches is the
-repair left open (pending row th_core_layout).
+make pex now writes that netlist (layout/merge_fingers.py), and the macro's
+benches simulate it. Each group of fingers takes the schematic's form (m
+copies for the tails, one device of ng fingers for the switches and
+cascodes), so the mismatch draws are the schematic's too. With it the
+function bench converged at tt and ss_hot and the step bench gave 0.1733 %
+at ss_hot (signoff sim, extracted core, commit after 8e6b1ed).
+
+The merged netlist does not make the operating point robust. The vce bench
+at tt and 2.625 V failed once in its second operating point (all trim codes
+at one). Op-only runs of that condition failed at 27 and 27.5 C and
+converged at 16 other temperatures from 0 to 85 C. With the extraction's six
+floating metal pieces tied down by 1 Gohm in place of 1e15 ohm, all 18
+converged. With the pieces removed, 26 and 27.5 C failed among 8 runs, and
+with the pieces removed and an ideal resistor in place of the fixture's rsil
+reference, 4 of 4 converged (22 to 27.5 C). None of these is therefore shown
+to be the cause, and the netlist keeps the extraction's ties. Every run starts with a
+NaN in an HBT's temperature node at the first Newton step, converged or not.
 
 18. The cascode gate settles slower than the benches run
 --------------------------------------------------------
@@ -237,3 +252,48 @@ which holds for a gain of 0.94; the oa's gain is 0.922 to 0.935, so the
 output stood 0.2 to 0.45 dB under -1 dBFS and the HD3 read that much better.
 The drive at H is now -1 dBFS divided by the gain the same sweep measures,
 and the output peak is checked to 1 %.
+
+21. The ia does not settle in track at ss_hot
+---------------------------------------------
+
+At the sampling edge at ss_hot, A reaches only about 99.1 % of its DC
+difference, against a residual budget of 0.05 %. The ia tail node swings
+0.8 V every cycle, from 1.23 V in hold (mute pair on) to 0.41 V in track,
+and the tail current has to slew it. Every ia-side repair of the follower
+hold margin that lowers the ia current made this worse: at 0.8 times the
+current the held gain at ss_hot fell to 1.7725 and the function row read
+5.29 % (follower hold margin, attempt 6). The repair is open: a lower MUTE
+high level, or a tail node held during hold.
+
+22. The macro's operating point is fragile at tt too
+----------------------------------------------------
+
+After small ia value changes (follower hold margin, attempts 3 and 4), and
+with the extracted core (section 17), the vce bench's operating point at tt
+and 2.625 V with every trim code at one failed, with a NaN in an HBT's
+temperature node at the first Newton step. The failure of section 17 is
+therefore not confined to 85 C, and any change to a block can move a
+condition of the sign-off into it.
+
+23. The mute pair took a third of the ia tail in track at 85 C
+--------------------------------------------------------------
+
+MUTE low sat only about 0.73 V above the ia tail node, so at ss_hot and
+2.375 V each mute transistor carried 0.76 mA in track, and the offset after
+trim reached 6.34 mV. The clamp reference resistor XRCLAMP went from 232 to
+290 um, which puts MUTE low about 0.11 V lower at 85 C and halves the leak
+(0.39 mA). The offset after trim then met its row at every corner in the
+trim runs made for it. The clamp drop cannot grow further with this stage,
+because the rise PMOS's gate and drain follow it and reach 1.13 V of their
+1.2 V limit at 2.625 V, and the fall transistor already carries 0.48 V of
+forward base-collector bias in track.
+
+24. The oa drive transistor quasi-saturated on a rising H
+---------------------------------------------------------
+
+In a trial with the oa's D sinks raised to 1.75 mA, the follower cut off on
+a rising H and the 1 um drive transistor QD alone fed the sink and the rising
+D, with as much base as collector current. Its stored charge then flowed
+back into S (up to 1.4 mA), S overshot by 78 mV and dragged the floating H by
+20 mV, and the step error at ff_cold was 2.13 %. With the sinks kept at
+1.5 mA it does not occur, and the trial was taken back (noise attempts).

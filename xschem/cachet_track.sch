@@ -67,18 +67,6 @@ C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=OFS[5:0]}
 C {devices/ipin.sym} -400 70 0 0 {name=p10 lab=GAIN[4:0]}
 C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=VCC}
 C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=GND}
-C {devices/capa.sym} 1600 0 0 0 {name=Cwire_AP m=1 value=20f}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=lw0a lab=AP}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=lw0b lab=GND}
-C {devices/capa.sym} 1700 0 0 0 {name=Cwire_AN m=1 value=20f}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=lw1a lab=AN}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=lw1b lab=GND}
-C {devices/capa.sym} 1800 0 0 0 {name=Cwire_HP m=1 value=10f}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=lw2a lab=HP}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=lw2b lab=GND}
-C {devices/capa.sym} 1900 0 0 0 {name=Cwire_HN m=1 value=10f}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=lw3a lab=HN}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=lw3b lab=GND}
 C {devices/capa.sym} 2000 0 0 0 {name=Cwire_TRKP m=1 value=30f}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=lw4a lab=TRKP}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=lw4b lab=GND}
@@ -97,4 +85,4 @@ C {devices/lab_pin.sym} 2400 30 0 0 {name=lw8b lab=GND}
 C {devices/capa.sym} 2500 0 0 0 {name=Cwire_OUTN m=1 value=10f}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=lw9a lab=OUTN}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=lw9b lab=GND}
-T {Capacitors Cwire_* are estimated wire loads of the routing between blocks} 1600 -120 0 0 0.3 0.3 {}
+T {Capacitors Cwire_* are estimated wire loads of the routing between blocks. The core's nets AP, AN, HP and HN take theirs from its extracted layout.} 1600 -120 0 0 0.3 0.3 {}

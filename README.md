@@ -15,9 +15,10 @@ switches, and an sg13_hv bias mirror feeds every block from the reference curren
 
 The whole macro is transistors on the kit's devices, simulated in ngspice. The core th_core is drawn in
 Magic by one script (`layout/th_core.tcl`) and passes DRC, LVS and its own held-gain row on its extracted
-layout in `signoff/th_core.toml`. The macro's benches still run every block from its schematic, because with
-the extracted core the whole macro's operating point does not converge (design failures, section 17), so
-every figure in the macro's table below comes from the schematic.
+layout in `signoff/th_core.toml`. The macro's benches simulate the core as extracted from that layout, with
+its wiring capacitance, and the other four blocks from their schematics. `make pex` writes that netlist:
+signoff extracts the core, and `layout/merge_fingers.py` merges the MOS fingers that Magic gives one by one,
+because with 160 separate tail fingers per side the operating point failed (design failures, section 17).
 
 ![th_core layout](doc/th_core_layout.png)
 
