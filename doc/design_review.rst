@@ -366,7 +366,9 @@ the aided one in 1, and over 22 further conditions the aided one failed in
 1. The mechanism is not found, so this stays open: a sign-off run can
 still meet a condition that does not converge. In the CI run of 663014d one
 of the 20 trim runs (ff_cold, sample 2) stopped without a figure that way,
-so L4 is not mended yet. With the extracted core in place of its schematic
+so L4 is not mended yet. In the CI run of 70913bd, with the extracted core
+and the lower MUTE low, two trim runs (tt sample 4 and ff_cold sample 2) and
+the vce bench at tt and 2.625 V stopped the same way. With the extracted core in place of its schematic
 the operating point failed even at tt while Magic's 160 separate tail
 fingers per side stood in the netlist. make pex now merges the parallel
 fingers, and the macro's benches run on that extracted core.

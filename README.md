@@ -40,61 +40,61 @@ The macro has the following pins.
 ## 2. Results
 
 The table gives the typical-corner figure of every row (tt, 2.5 V, 27 C, except where the row sets its own
-temperature or supply), from the schematic. The figures come from the CI run of commit 663014d on 2026-12-20
-(`.ci/run` on a clean clone with an empty HOME, 2026 s on 8 cores shared with other simulations). The commit
-that lands after it changes no circuit or deck, only documents, the pending list and the post scripts' shared
-reader of echoed figures. After such a run `build/signoff/cachet_track/spec/values.csv` holds every corner's
-figure. The trim rows take the worst of five mismatch seeds.
+temperature or supply) and the worst corner. The figures come from the CI run of commit 70913bd on 2026-12-20
+(`.ci/run` on a clean clone with an empty HOME, 2039 s on 8 cores). The macro's benches simulate th_core
+as extracted from its layout (merged fingers, wiring capacitance) and the other blocks from their schematics;
+signoff prints such rows as "on the schematic", because four of the five cells are schematics. The commit
+that lands after it changes only documents: this README, the reasons in the pending list and the records of
+attempts and failures.
+After such a run `build/signoff/cachet_track/spec/values.csv` holds every corner's figure. The trim rows take
+the worst of five mismatch seeds.
 
 | Row | Limit | tt figure | Met at every corner |
 |---|---|---|---|
-| sfdr, 484.4 MHz at -1 dBFS | at least 50 dB | 61.2 dB | yes: 52.9 dB at ff_cold |
-| sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 46.2 dB | no: 42.5 dB at ff_cold |
-| noise, at 85 C | at most 300 uVrms | 307.8 uVrms | no: 313.9 uVrms at ff_cold |
-| feedthrough, 980 MHz | at most -45 dB | -91.7 dB | yes: -81.4 dB at worst |
-| step | at most 0.2 % | 0.152 % | no: 0.2004 % at ss_hot |
-| offset_after_trim | at most 1.5 mV | 0.19 mV | no: 6.34 mV at ss_hot; one ff_cold seed without a figure |
-| gain_after_trim | at most 1 % | 0.46 % | no: 4.7 % at ss_hot; one ff_cold seed without a figure |
-| offset_before_trim (reported) | none | 3.69 mV | 8.99 mV at worst |
-| power, tt only | at most 90 mW | 86.7 mW | (tt only) |
-| vce, npn13G2 at 2.625 V | at most 1.5 V | 1.410 V | yes: 1.425 V at ss_hot |
-| function_typical | at most 5 % | 1.96 % | (tt only) |
-| function | at most 5 % | 1.96 % | yes: 3.63 % at ss_hot |
+| sfdr, 484.4 MHz at -1 dBFS | at least 50 dB | 62.7 dB | yes: 55.2 dB at ff_cold |
+| sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 49.4 dB | yes: 44.2 dB at ff_cold |
+| noise, at 85 C | at most 300 uVrms | 288.7 uVrms | no: 309.2 uVrms at ff_cold |
+| feedthrough, 980 MHz | at most -45 dB | -92.2 dB | yes: -79.0 dB at ff_cold |
+| step | at most 0.2 % | 0.174 % | no: 0.224 % at ss_hot, 0.212 % at ff_cold |
+| offset_after_trim | at most 1.5 mV | 0.28 mV | no: 0.90 mV at worst where measured, two runs without a figure |
+| gain_after_trim | at most 1 % | 1.03 % | no: 7.15 % at ss_hot |
+| offset_before_trim (reported) | none | not measured | two runs without a figure |
+| power, tt only | at most 90 mW | 86.6 mW | (tt only) |
+| vce, npn13G2 at 2.625 V | at most 1.5 V | no figure | no: 1.382 V at ss_hot, no figure at tt |
+| function_typical | at most 5 % | 2.19 % | (tt only) |
+| function | at most 5 % | 2.19 % | yes: 4.27 % at ss_hot |
 | model_agreement | at most 3 dB | not built | no bench yet |
 | function_decimate and the five dec32 rows | | not built | no bench yet |
 
-The noise figure is an estimate, as ngspice has no periodic noise analysis: it is the .noise of the
-track path from 1 MHz to 10 GHz with noiseless source resistors, referred to the input by the low-frequency
-gain, plus the kT/C of the hold capacitors. The sfdr, feedthrough, step and sfdr_second_nyquist rows name the
-extracted core; they still run on its schematic (pending row th_core_layout).
+The runs without a figure stopped because the whole macro's operating point failed: the vce bench at tt with
+every trim code at one, and the trim bench's track-mode search at tt (sample 4) and ff_cold (sample 2)
+(design failures, sections 17 and 22). The noise figure is an estimate, as ngspice has no periodic noise
+analysis: it is the .noise of the track path from 1 MHz to 10 GHz with noiseless source resistors, referred to
+the input by the low-frequency gain, plus the kT/C of the hold capacitors.
 
 The project's own rows hold the level plan, the device limits and the output amplifier's block figures that
 the specification's rows do not.
 
 | Row | Limit | tt figure | Met at every corner |
 |---|---|---|---|
-| vce_follower, npn13G2v at 2.625 V | at most 1.95 V | 1.967 V | no: 1.967 V at tt |
-| vbe_reverse, at 2.625 V | at most 1.0 V | 0.23 V | yes: 0.30 V at ss_hot |
-| lv_terminal, at 2.625 V | at most 1.2 V | 1.37 V | no: 1.46 V at ss_cold |
-| h_dip_margin | at least 0 V | 0.169 V | yes: 0.064 V at ss_hot |
-| tail_margin | at least 0.05 V | 0.114 V | yes: 0.053 V at ss_cold |
-| h_margin, pmos_margin, ia_bc_track_margin, oa_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.191 V and up | yes: 0.090 V at worst (oa_bc_track_margin, ss_hot) |
-| follower_hold_margin | at least 0 V | 0.027 V | no: -0.085 V at ss_cold |
-| oa_hd3, alone at -1 dBFS | at most -63 dBc | -75.6 dBc | yes: -66.8 dBc at ss_hot (1) |
+| vce_follower, npn13G2v at 2.625 V | at most 1.95 V | no figure | no: 1.988 V at ss_hot |
+| vbe_reverse, at 2.625 V | at most 1.0 V | no figure | no figure at tt; 0.39 V at ss_hot |
+| lv_terminal, at 2.625 V | at most 1.2 V | no figure | no: 1.448 V at ss_cold |
+| h_dip_margin | at least 0 V | 0.146 V | yes: 0.027 V at ss_hot |
+| tail_margin | at least 0.05 V | 0.113 V | yes: 0.053 V at ss_cold |
+| h_margin, pmos_margin, ia_bc_track_margin, oa_bc_track_margin, oa_tail_margin, ia_bc_hold_margin | at least 0 V | 0.189 V and up | yes: 0.117 V at worst (oa_bc_track_margin, ss_hot) |
+| follower_hold_margin | at least 0 V | 0.029 V | no: -0.084 V at ss_cold |
+| oa_hd3, alone at -1 dBFS | at most -63 dBc | -75.2 dBc | no: -62.8 dBc at ss_hot |
 | oa_settling, 0.8 ns after a full-scale change | at most 0.05 % | 0.016 % | no: 0.077 % at ff_cold |
-| oa_cin, per side at 1 GHz | at most 40 fF | 7.9 fF | yes: 11.2 fF at ss_hot |
+| oa_cin, per side at 1 GHz | at most 40 fF | 7.9 fF | yes: 11.3 fF at ss_hot |
 | oa_supply | at most 9.5 mA | 9.13 mA | no: 10.66 mA at ff_cold |
 
-(1) The oa_hd3 figures come from the landing commit's post script run on the saved oa_block runs of that
-CI run; it scales the drive at H by the oa's own gain, where 663014d assumed a gain of 0.94 and read 0.2 to
-0.45 dB better.
-
 The drawn core's own row, held_gain_error in `signoff/th_core.toml`, holds within 1 % at every corner on the
-extracted layout: -0.04 % at tt and 0.19 % at worst (ss_cold), SIGNOFF PASS in the same CI run. Every row is run at tt, ss_hot, ss_cold and ff_cold. The
-rows still missed are listed in `signoff/pending` with their figures and causes, and `signoff/attempts`
-records what was tried for them. The crossed corners are in `doc/crossed_corners.rst`. The core samples 290 to
-450 ps after the clock pins (the clock amplifier's delay), which the function bench prints as
-aperture_delay_ps.
+extracted layout: -0.04 % at tt and 0.19 % at worst (ss_cold), SIGNOFF PASS in the same CI run. Every row is run at tt, ss_hot, ss_cold and
+ff_cold. The rows still missed are listed in `signoff/pending` with their figures and causes, and
+`signoff/attempts` records what was tried for them. The crossed corners are in `doc/crossed_corners.rst`. The
+core samples 290 to 443 ps after the clock pins (the clock amplifier's delay), which the function bench prints
+as aperture_delay_ps.
 
 ## 3. Use
 
@@ -107,8 +107,10 @@ The main job simulates the whole macro at the typical corner, bench by bench, an
 
     make typical
 
-`make gds` draws th_core into `build/gds/th_core.gds` and `make png` refreshes the layout plot in `doc/`.
-The test command builds the netlist from the schematic and the core's GDS, runs the pytest suite and runs
+`make gds` draws th_core into `build/gds/th_core.gds`, `make pex` writes its extracted netlist with the
+fingers merged into `build/pex/th_core.spice`, and `make png` refreshes the layout plot in `doc/`. The test
+command builds the netlist from the schematic, the core's GDS and its extracted netlist, runs the pytest suite
+and runs
 `signoff run` whole on every configuration in `signoff/`, then prints `signoff/pending`:
 
     make test
