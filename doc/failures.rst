@@ -222,8 +222,9 @@ floating metal pieces tied down by 1 Gohm in place of 1e15 ohm, all 18
 converged. With the pieces removed, 26 and 27.5 C failed among 8 runs, and
 with the pieces removed and an ideal resistor in place of the fixture's rsil
 reference, 4 of 4 converged (22 to 27.5 C). None of these is therefore shown
-to be the cause, and the netlist keeps the extraction's ties. Every run starts with a
-NaN in an HBT's temperature node at the first Newton step, converged or not.
+to be the cause, and the netlist keeps the extraction's ties. Every one of
+these runs met a NaN in an HBT's temperature node at its first Newton step,
+whether it then converged or not.
 
 18. The cascode gate settles slower than the benches run
 --------------------------------------------------------
@@ -273,7 +274,10 @@ with the extracted core (section 17), the vce bench's operating point at tt
 and 2.625 V with every trim code at one failed, with a NaN in an HBT's
 temperature node at the first Newton step. The failure of section 17 is
 therefore not confined to 85 C, and any change to a block can move a
-condition of the sign-off into it.
+condition of the sign-off into it. In the CI run of 70913bd the vce bench at
+tt failed in that condition, and so did two trim runs (tt sample 4 and
+ff_cold sample 2). An rshunt of 1 Gohm in the vce deck converged at tt but
+failed at ff_cold instead, so it was not kept.
 
 23. The mute pair took a third of the ia tail in track at 85 C
 --------------------------------------------------------------
@@ -283,7 +287,9 @@ MUTE low sat only about 0.73 V above the ia tail node, so at ss_hot and
 trim reached 6.34 mV. The clamp reference resistor XRCLAMP went from 232 to
 290 um, which puts MUTE low about 0.11 V lower at 85 C and halves the leak
 (0.39 mA). The offset after trim then met its row at every corner in the
-trim runs made for it. The clamp drop cannot grow further with this stage,
+trim runs made for it on the schematic (two to five seeds a corner), and in
+the CI run of 70913bd on the extracted core it was 0.90 mV at most wherever
+a run gave a figure. The clamp drop cannot grow further with this stage,
 because the rise PMOS's gate and drain follow it and reach 1.13 V of their
 1.2 V limit at 2.625 V, and the fall transistor already carries 0.48 V of
 forward base-collector bias in track.
