@@ -292,7 +292,9 @@ the CI run of 70913bd on the extracted core it was 0.90 mV at most wherever
 a run gave a figure. The clamp drop cannot grow further with this stage,
 because the rise PMOS's gate and drain follow it and reach 1.13 V of their
 1.2 V limit at 2.625 V, and the fall transistor already carries 0.48 V of
-forward base-collector bias in track.
+forward base-collector bias in track. Without the leak, H's track common mode
+at ss_hot is 36 mV lower, and the output amplifier's HD3 there went from
+-66.78 to -62.76 dBc (output amplifier HD3 attempts, 4).
 
 24. The oa drive transistor quasi-saturated on a rising H
 ---------------------------------------------------------
