@@ -181,7 +181,7 @@ XCGEMITP  KICKN    GEMITP                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITP  KICKN    GEMITP   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPP  MUTETOP  CLAMPREF PGATEP   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEP low clamp
-XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ MUTE low at VCC - 1.3 V
+XQLOWP    MUTETOP  CLAMPREF MUTEP    GND      npn13G2      Nx=2                  $ 1 mA static, MUTE low at VCC - 1.3 V
 Cwire_MUTEP MUTEP  GND      10f                                                  $ wire load
 
 * MUTEN fall, kicked by KICKN
@@ -198,7 +198,7 @@ XCGEMITN  KICKP    GEMITN                     cap_cmim     w=15.3u l=15.3u      
 XRGEMITN  KICKP    GEMITN   GND               rsil         w=1u   l=214u         $ 1.5 kohm holds the gate low between edges
 XQGCLMPN  MUTETOP  CLAMPREF PGATEN   GND      npn13G2      Nx=1 selft=0                  $ stops the gate at 0.95 V below MUTETOP
 * MUTEN low clamp
-XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ MUTE low at VCC - 1.3 V
+XQLOWN    MUTETOP  CLAMPREF MUTEN    GND      npn13G2      Nx=2                  $ 1 mA static, MUTE low at VCC - 1.3 V
 Cwire_MUTEN MUTEN  GND      10f                                                  $ wire load
 
 .ends clk_amp

@@ -85,4 +85,4 @@ C {devices/lab_pin.sym} 2400 30 0 0 {name=lw8b lab=GND}
 C {devices/capa.sym} 2500 0 0 0 {name=Cwire_OUTN m=1 value=10f}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=lw9a lab=OUTN}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=lw9b lab=GND}
-T {Capacitors Cwire_* are estimated wire loads of the routing between blocks. The core's nets AP, AN, HP and HN take theirs from its extracted layout.} 1600 -120 0 0 0.3 0.3 {}
+T {Capacitors Cwire_* are estimated wire loads of the routing between blocks. AP, AN, HP and HN carry none: their wiring inside the core comes from its extracted layout, and the routing from the ia and to the oa is not estimated.} 1600 -120 0 0 0.3 0.3 {}
