@@ -46,7 +46,7 @@ hand calculations unless a run is named.
      - Row over npn13G2 only, npn13G2v (2.0 V) and base-emitter reverse bias
        (1.0 V) printed beside it, clamp collectors 0.2 V below VCC, bench at
        trim codes 0 and full scale.
-     - vce at 2.625 V, every corner, both code extremes
+     - vce at 2.375 and 2.625 V, every corner, both code extremes
    * - R4
      - lv devices were allowed where drain-source stayed under 1.2 V, but
        the code pins swing to VCC (2.6 V gate-source on trim switches).

@@ -30,12 +30,15 @@ The macro has the following pins.
 |---|---|---|
 | INP, INN | in | signal, 400 mVpp differential full scale, 100 ohm termination to VCM |
 | OUTP, OUTN | out | held output, 800 mVpp differential full scale, 200 fF load each |
-| CLKP, CLKN | in | 1 GHz clock, 100 ohm termination, CLKP high tracks |
+| CLKP, CLKN | in | 1 GHz clock, 0.5 Vpp differential at the pins, common mode VCC - 0.6 V, 100 ohm termination, CLKP high tracks |
 | VCM | out | input common mode, VCC - 0.8 V x T/300 K, for the driver |
 | IREF | in | 100 uA constant-gm reference current at 27 C |
 | OFS[5:0] | in | offset trim code, CMOS levels, +-10 mV at the input |
 | GAIN[4:0] | in | gain trim code, CMOS levels, +-6 % |
 | VCC, GND | supply | 2.375 to 2.625 V |
+
+The clock termination floats between CLKP and CLKN, so the clock driver alone sets the input common mode,
+and a lower common mode takes the clock limiter pair past its 1.5 V collector-emitter limit.
 
 ## 2. Results
 
@@ -55,12 +58,12 @@ the worst of five mismatch seeds.
 | sfdr_second_nyquist, 984.4 MHz (stretch) | at least 44 dB | 49.4 dB | yes: 44.2 dB at ff_cold |
 | noise, at 85 C | at most 300 uVrms | 288.7 uVrms | no: 309.2 uVrms at ff_cold |
 | feedthrough, 980 MHz | at most -45 dB | -92.2 dB | yes: -79.0 dB at ff_cold |
-| step | at most 0.2 % | 0.174 % | no: 0.224 % at ss_hot, 0.212 % at ff_cold |
+| step, at mid codes (OFS 32, GAIN 16) | at most 0.2 % | 0.174 % | no: 0.224 % at ss_hot, 0.212 % at ff_cold; with the codes that the trim gives the ss die (GAIN 31) it also fails at ss_cold, where the ia output has not settled at the sampling edge, and with the trimmed codes of the ff die the miss at ff_cold is larger |
 | offset_after_trim | at most 1.5 mV | 0.28 mV | no: 0.90 mV at worst where measured, two runs without a figure |
 | gain_after_trim | at most 1 % | 1.03 % | no: 7.15 % at ss_hot |
 | offset_before_trim (reported) | none | not measured | two runs without a figure |
 | power, tt only | at most 90 mW | 86.6 mW | (tt only) |
-| vce, npn13G2 at 2.625 V | at most 1.5 V | no figure | no: 1.382 V at ss_hot, no figure at tt |
+| vce, npn13G2 at 2.375 and 2.625 V | at most 1.5 V | no figure | no: fails at ss_hot and 2.375 V with the trim codes at zero (ia signal pair); no figure at tt and 2.625 V; 1.382 V at most at the other corners at 2.625 V |
 | function_typical | at most 5 % | 2.19 % | (tt only) |
 | function | at most 5 % | 2.19 % | yes: 4.27 % at ss_hot |
 | model_agreement | at most 3 dB | not built | no bench yet |
