@@ -305,3 +305,17 @@ D, with as much base as collector current. Its stored charge then flowed
 back into S (up to 1.4 mA), S overshot by 78 mV and dragged the floating H by
 20 mV, and the step error at ff_cold was 2.13 %. With the sinks kept at
 1.5 mA it does not occur, and the trial was taken back (noise attempts).
+
+25. The ia signal pair passes 1.5 V at the low supply
+-----------------------------------------------------
+
+The vce row was run at 2.625 V only, and its bench's 980 MHz tone never puts
+the input's peak at the start of a track phase. With both trim codes at zero
+(the smallest ia load) and a 484.375 MHz tone whose negative peak falls there,
+AN overshoots its track level to 2.08 V as the mute pair lets go, while the
+emitter of the off-going transistor sits one Vbe under INP. At ss_hot and
+2.375 V the pair then reads 1.512 V collector-emitter against the 1.5 V row
+(build/explore/vce_484_ss_hot, extracted core). That run is the vce deck of
+the CI run of c19b0fb with the tone changed and the full-scale code left out.
+The bench's own tone reads 1.387 V at that corner. The vce row now runs at
+2.375 and 2.625 V. The bench's tone and the circuit are not yet repaired.

@@ -43,12 +43,12 @@ and a lower common mode takes the clock limiter pair past its 1.5 V collector-em
 ## 2. Results
 
 The table gives the typical-corner figure of every row (tt, 2.5 V, 27 C, except where the row sets its own
-temperature or supply) and the worst corner. The figures come from the CI run of commit 70913bd on 2026-12-20
-(`.ci/run` on a clean clone with an empty HOME, 2039 s on 8 cores). The macro's benches simulate th_core
-as extracted from its layout (merged fingers, wiring capacitance) and the other blocks from their schematics;
-signoff prints such rows as "on the schematic", because four of the five cells are schematics. The commit
-that lands after it changes only documents: this README, the reasons in the pending list and the records of
-attempts and failures.
+temperature or supply) and the worst corner. The figures come from the CI run of commit c19b0fb on 2026-12-20
+(`.ci/run` on a clean clone with an empty HOME, 2404 s on 8 cores), which gave the same figures as the run of
+70913bd that the pending list names, and ran the vce row at both supply ends. The macro's benches simulate
+th_core as extracted from its layout (merged fingers, wiring capacitance) and the other blocks from their
+schematics; signoff prints such rows as "on the schematic", because four of the five cells are schematics. The
+commit that lands after it changes only this README, the pending list and the design failures.
 After such a run `build/signoff/cachet_track/spec/values.csv` holds every corner's figure. The trim rows take
 the worst of five mismatch seeds.
 
@@ -63,17 +63,22 @@ the worst of five mismatch seeds.
 | gain_after_trim | at most 1 % | 1.03 % | no: 7.15 % at ss_hot |
 | offset_before_trim (reported) | none | not measured | two runs without a figure |
 | power, tt only | at most 90 mW | 86.6 mW | (tt only) |
-| vce, npn13G2 at 2.375 and 2.625 V | at most 1.5 V | no figure | no: fails at ss_hot and 2.375 V with the trim codes at zero (ia signal pair); no figure at tt and 2.625 V; 1.382 V at most at the other corners at 2.625 V |
+| vce, npn13G2 at 2.375 and 2.625 V | at most 1.5 V | no figure | no: 1.512 V at ss_hot and 2.375 V with the trim codes at zero (ia signal pair, run outside CI), no figure at tt |
 | function_typical | at most 5 % | 2.19 % | (tt only) |
 | function | at most 5 % | 2.19 % | yes: 4.27 % at ss_hot |
 | model_agreement | at most 3 dB | not built | no bench yet |
 | function_decimate and the five dec32 rows | | not built | no bench yet |
 
 The runs without a figure stopped because the whole macro's operating point failed: the vce bench at tt with
-every trim code at one, and the trim bench's track-mode search at tt (sample 4) and ff_cold (sample 2)
-(design failures, sections 17 and 22). The noise figure is an estimate, as ngspice has no periodic noise
-analysis: it is the .noise of the track path from 1 MHz to 10 GHz with noiseless source resistors, referred to
-the input by the low-frequency gain, plus the kT/C of the hold capacitors.
+every trim code at one (2.625 V) and at zero (2.375 V), and the trim bench's track-mode search at tt (sample
+4) and ff_cold (sample 2) (design failures, sections 17 and 22). The vce bench's own tone (980 MHz over a 5 ns
+record) puts the input's peak in track on one polarity only and never at the start of a track phase, where the
+ia signal pair is at its largest, so the bench reads at most 1.387 V at 2.375 V and 1.382 V at 2.625 V. The
+1.512 V is from the same deck at ss_hot and 2.375 V with a 484.375 MHz tone whose negative peak falls at the
+start of a track phase (`build/explore/vce_484_ss_hot`, extracted core, outside CI, design failures, section
+25). The noise figure is an estimate, as ngspice has no periodic noise analysis: it is the .noise of the track
+path from 1 MHz to 10 GHz with noiseless source resistors, referred to the input by the low-frequency gain,
+plus the kT/C of the hold capacitors.
 
 The project's own rows hold the level plan, the device limits and the output amplifier's block figures that
 the specification's rows do not.
