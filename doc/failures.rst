@@ -309,12 +309,14 @@ back into S (up to 1.4 mA), S overshot by 78 mV and dragged the floating H by
 25. The ia signal pair passes 1.5 V at the low supply
 -----------------------------------------------------
 
-The vce row was run at 2.625 V only, and its bench's 980 MHz tone never puts
-the input's peak at the start of a track phase. With both trim codes at zero
-(the smallest ia load) and a 484.375 MHz tone whose negative peak falls there,
-AN overshoots its track level to 2.08 V as the mute pair lets go, while the
-emitter of the off-going transistor sits one Vbe under INP. At ss_hot and
-2.375 V the pair then reads 1.512 V collector-emitter against the 1.5 V row
+The vce row was run at 2.625 V only, and its bench's 980 MHz tone moves the
+input's phase at the start of a track phase by only 7 degrees a cycle, so at
+the ss corners the input there reaches only 0.04 to 0.14 V of its 0.2 V peak.
+With both trim codes at zero (the smallest ia load) and a 484.375 MHz tone
+whose negative peak falls at the start of a track phase, AN overshoots its
+track level to 2.08 V as the mute pair lets go, while the emitter of the
+off-going transistor sits one Vbe under INP. At ss_hot and 2.375 V the pair
+then reads 1.512 V collector-emitter against the 1.5 V row
 (build/explore/vce_484_ss_hot, extracted core). That run is the vce deck of
 the CI run of c19b0fb with the tone changed and the full-scale code left out.
 The bench's own tone reads 1.387 V at that corner. The vce row now runs at

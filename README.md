@@ -30,25 +30,27 @@ The macro has the following pins.
 |---|---|---|
 | INP, INN | in | signal, 400 mVpp differential full scale, 100 ohm termination to VCM |
 | OUTP, OUTN | out | held output, 800 mVpp differential full scale, 200 fF load each |
-| CLKP, CLKN | in | 1 GHz clock, 0.5 Vpp differential at the pins, common mode VCC - 0.6 V, 100 ohm termination, CLKP high tracks |
+| CLKP, CLKN | in | 1 GHz clock from 50 ohm per side, 0.5 Vpp differential at the pins at tt, common mode VCC - 0.6 V, 100 ohm termination, CLKP high tracks |
 | VCM | out | input common mode, VCC - 0.8 V x T/300 K, for the driver |
 | IREF | in | 100 uA constant-gm reference current at 27 C |
 | OFS[5:0] | in | offset trim code, CMOS levels, +-10 mV at the input |
 | GAIN[4:0] | in | gain trim code, CMOS levels, +-6 % |
 | VCC, GND | supply | 2.375 to 2.625 V |
 
-The clock termination floats between CLKP and CLKN, so the clock driver alone sets the input common mode,
-and a lower common mode takes the clock limiter pair past its 1.5 V collector-emitter limit.
+The benches drive the clock with 1 Vpp differential behind 50 ohm per side, so the swing at the pins follows
+the rsil termination: 0.41 to 0.57 Vpp over the corners (vce bench, CI run of f9b1fd3). The termination floats
+between CLKP and CLKN, so the clock driver alone sets the input common mode, and a lower common mode takes the
+clock limiter pair past its 1.5 V collector-emitter limit.
 
 ## 2. Results
 
 The table gives the typical-corner figure of every row (tt, 2.5 V, 27 C, except where the row sets its own
-temperature or supply) and the worst corner. The figures come from the CI run of commit c19b0fb on 2026-12-20
-(`.ci/run` on a clean clone with an empty HOME, 2404 s on 8 cores), which gave the same figures as the run of
-70913bd that the pending list names, and ran the vce row at both supply ends. The macro's benches simulate
-th_core as extracted from its layout (merged fingers, wiring capacitance) and the other blocks from their
-schematics; signoff prints such rows as "on the schematic", because four of the five cells are schematics. The
-commit that lands after it changes only this README, the pending list and the design failures.
+temperature or supply) and the worst corner. The figures come from the CI run of commit f9b1fd3 on 2026-12-20
+(`.ci/run` on a clean clone with an empty HOME, 2167 s on 8 cores), which gave the same figures as the runs of
+c19b0fb and 70913bd that the pending list names, and ran the vce row at both supply ends. The macro's benches
+simulate th_core as extracted from its layout (merged fingers, wiring capacitance) and the other blocks from
+their schematics; signoff prints such rows as "on the schematic", because four of the five cells are
+schematics. The commit that lands after it changes only this README, the pending list and the design failures.
 After such a run `build/signoff/cachet_track/spec/values.csv` holds every corner's figure. The trim rows take
 the worst of five mismatch seeds.
 
@@ -72,13 +74,14 @@ the worst of five mismatch seeds.
 The runs without a figure stopped because the whole macro's operating point failed: the vce bench at tt with
 every trim code at one (2.625 V) and at zero (2.375 V), and the trim bench's track-mode search at tt (sample
 4) and ff_cold (sample 2) (design failures, sections 17 and 22). The vce bench's own tone (980 MHz over a 5 ns
-record) puts the input's peak in track on one polarity only and never at the start of a track phase, where the
-ia signal pair is at its largest, so the bench reads at most 1.387 V at 2.375 V and 1.382 V at 2.625 V. The
-1.512 V is from the same deck at ss_hot and 2.375 V with a 484.375 MHz tone whose negative peak falls at the
-start of a track phase (`build/explore/vce_484_ss_hot`, extracted core, outside CI, design failures, section
-25). The noise figure is an estimate, as ngspice has no periodic noise analysis: it is the .noise of the track
-path from 1 MHz to 10 GHz with noiseless source resistors, referred to the input by the low-frequency gain,
-plus the kT/C of the hold capacitors.
+record) moves the input's phase at the start of a track phase by only 7 degrees a cycle. At the ss corners,
+where the clock amplifier's delay is longest, the input there reaches only 0.04 to 0.14 V of its 0.2 V peak,
+while the ia signal pair is at its largest just after track starts, so the bench reads at most 1.387 V at
+2.375 V and 1.382 V at 2.625 V. The 1.512 V is from the same deck at ss_hot and 2.375 V with a 484.375 MHz
+tone whose negative peak falls at the start of a track phase (`build/explore/vce_484_ss_hot`, extracted core,
+outside CI, design failures, section 25). The noise figure is an estimate, as ngspice has no periodic noise
+analysis: it is the .noise of the track path from 1 MHz to 10 GHz with noiseless source resistors, referred to
+the input by the low-frequency gain, plus the kT/C of the hold capacitors.
 
 The project's own rows hold the level plan, the device limits and the output amplifier's block figures that
 the specification's rows do not.
